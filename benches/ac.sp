@@ -1,0 +1,242 @@
+* ac: small-signal response of the giasdc stage, both modes, calibration bit by the rule
+*
+* Prints (units as the rows of signoff/giasdc.limits.toml):
+*   cal_bit        the calibration bit chosen by the rule (architecture.md section 4):
+*                  at the run's process, supply and passives and at 27 C, 20 MHz mode
+*                  (bw10 = 0, iref 8 uA), cal = 0 and cal = 1 are simulated and the bit
+*                  whose -3 dB corner lies nearer 20 MHz on a log scale is kept
+*   then at the run's own temperature, with that bit:
+*   gain_2m_db     differential gain v(outp,outn)/v(sig) at 2 MHz, 20 MHz mode
+*   fc_lp_mhz      low-pass -3 dB corner, 20 MHz mode: the first frequency above 2 MHz
+*                  where the gain is 3 dB below gain_2m_db
+*   fc_hp_khz      high-pass -3 dB corner: the first frequency below 2 MHz (searching
+*                  downward) where the gain is 3 dB below gain_2m_db
+*   gain_2m_db     again, 10 MHz mode (bw10 = vdd, iref 4 uA, same bit): both modes are
+*                  judged under the one name
+*   fc_lp_10m_mhz  low-pass -3 dB corner, 10 MHz mode, found as fc_lp_mhz
+* v(sig) is the open-circuit voltage of the modelled preceding stage (lib/stage.spice),
+* so the gain includes the 500 ohm and 1 pF source. A corner with no crossing in the
+* sweep, a failed analysis, a run temperature not taken, or a track switch not at its
+* boot level prints "ERROR: ...", no figure for it, and ngspice exits with status 1.
+*
+* Sweep: 200 points a decade, 10 kHz to 300 MHz; gains and corners are interpolated
+* linearly in dB against log f between neighbouring points (steps of 1.2 %).
+* Supply, mode level and track levels all follow {vdd}; the temperature is read back
+* from the run (B source on temper), so the rows' `at` sweeps act on this deck.
+.include ../spice/giasdc.spice
+.include lib/adcfe.spice
+.include lib/stage.spice
+.param iref=8u
+* supply as a vector for .control (mode and cal bits are set to it there)
+.csparam vdd_v={vdd}
+
+vsig sig 0 dc {vdd/2} ac 1
+* 20 MHz mode and cal = 0 to start; .control sets them per analysis
+vbw10 bw10 0 dc 0
+vcal cal 0 dc 0
+
+* ADC front ends held in track: track switch on, reset switch off
+vtrk trk 0 {vdd}
+vtrkb trkb 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
+xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
+* Track switch gate. At DC the boot capacitor holds no charge and the gate g floats
+* at a leakage-set level. Pinned as in benches/stab.sp, but 1 Gohm from 1.35 vdd held
+* g only at 27 C: at 85 C the off pull-down stack (md1, md2) leaks some 4 nA and g fell
+* to 1.25 V at 1.2 V supply (1.12 V at 1.08 V; 100 Mohm), leaving the switch Vgs at
+* 0.65 V in place of its boot value (runs at tt, 85 C). Here 1 Mohm ties g to its track
+* level, the switch input plus 0.85 vdd (the boot level of lib/adcfe.spice), through a
+* VCVS that follows the input: g stays within a few mV of the boot level at DC and
+* follows the input at every frequency, as the boot capacitor makes it in track. The
+* VCVS only senses outp and outn (bench model of the ADC, no load on the IP).
+* .control checks the switches' Vgs and the boot capacitor's top plate ct.
+vgbofs gbofs 0 {0.85*vdd}
+egbp gbp gbofs outp 0 1
+egbn gbn gbofs outn 0 1
+rgbp xsp.xtrk.g gbp 1meg
+rgbn xsn.xtrk.g gbn 1meg
+
+* the run's own temperature, read back in .control
+bt t 0 v=temper
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(sig) v(t) v(xsp.xtrk.ct) v(xsn.xtrk.ct) v(xsp.xtrk.g) v(xsn.xtrk.g)
+set ac_fail = 0
+set pass_fail = 0
+* the run's own temperature, restored after the rule's two analyses at 27 C
+op
+let trv = 0
+let trv = v(t)
+set trun = $&trv
+echo "run temperature: $trun C"
+
+* passes: 1 rule, cal = 0, 27 C; 2 rule, cal = 1, 27 C;
+*         3 20 MHz mode at the run's temperature; 4 10 MHz mode
+foreach pass 1 2 3 4
+  if $ac_fail = 1
+    break
+  end
+  * plots of earlier passes are dropped so no stale vector can be read
+  destroy all
+  if $pass = 1
+    option temp=27
+    alter vcal dc = 0
+    let tset = 27
+  end
+  if $pass = 2
+    alter vcal dc = $&vdd_v
+    let tset = 27
+  end
+  if $pass = 3
+    option temp=$trun
+    if $cal_bit = 1
+      alter vcal dc = $&vdd_v
+    else
+      alter vcal dc = 0
+    end
+    let tset = $trun
+  end
+  if $pass = 4
+    alter vbw10 dc = $&vdd_v
+    alter iiref dc = 4u
+    let tset = $trun
+  end
+  set tset = $&tset
+
+  * the temperature this pass runs at, and the track switches at their boot level
+  op
+  let tnow = -300
+  let tnow = v(t)
+  let ctp = 0
+  let ctn = 0
+  let ctp = v(xsp.xtrk.ct)
+  let ctn = v(xsn.xtrk.ct)
+  let vgsp = v(xsp.xtrk.g) - v(outp)
+  let vgsn = v(xsn.xtrk.g) - v(outn)
+  set vgsp = $&vgsp
+  if abs(tnow - $tset) > 1e-6
+    echo "ERROR: pass $pass: analysis at $&tnow C, not at $tset C"
+    set ac_fail = 1
+    break
+  end
+  if ctp < vdd_v or ctn < vdd_v or vgsp < 0.8 * vdd_v or vgsn < 0.8 * vdd_v
+    echo "ERROR: pass $pass: ADC track switch gates not at their boot level (ct = $&ctp, $&ctn V, Vgs = $&vgsp, $&vgsn V)"
+    set ac_fail = 1
+    break
+  end
+
+  ac dec 200 10k 300meg
+  let npt = 0
+  let npt = length(frequency)
+  if npt < 10
+    echo "ERROR: pass $pass: the ac analysis failed"
+    set ac_fail = 1
+    break
+  end
+  let f = real(frequency)
+  let gdb = db((v(outp) - v(outn)) / v(sig))
+
+  * gain at 2 MHz: between the last point below and the first point at or above it
+  let i2 = 0
+  let k = 1
+  while k < npt
+    if f[k] >= 2e6
+      let i2 = k
+      break
+    end
+    let k = k + 1
+  end
+  let x = ln(2e6 / f[i2-1]) / ln(f[i2] / f[i2-1])
+  let g2 = gdb[i2-1] + x * (gdb[i2] - gdb[i2-1])
+  let thr = g2 - 3
+
+  * low-pass corner: first fall through thr above 2 MHz
+  let flp = 0
+  let k = i2
+  while k < npt
+    if gdb[k] < thr
+      let x = (gdb[k-1] - thr) / (gdb[k-1] - gdb[k])
+      let flp = f[k-1] * exp(x * ln(f[k] / f[k-1]))
+      break
+    end
+    let k = k + 1
+  end
+
+  * high-pass corner: first fall through thr below 2 MHz, searching downward
+  let fhp = 0
+  let k = i2 - 1
+  while k > 0
+    if gdb[k-1] < thr
+      let x = (gdb[k] - thr) / (gdb[k] - gdb[k-1])
+      let fhp = f[k] * exp(-x * ln(f[k] / f[k-1]))
+      break
+    end
+    let k = k - 1
+  end
+
+  let flp_mhz = flp / 1e6
+  let fhp_khz = fhp / 1e3
+  echo "pass $pass at $tset C: track switch Vgs $vgsp V, gain at 2 MHz $&g2 dB, low-pass corner $&flp_mhz MHz, high-pass corner $&fhp_khz kHz"
+
+  * the rule: both corners must exist, the bit nearer 20 MHz on a log scale is kept
+  if $pass = 1
+    if flp <= 0
+      echo "ERROR: calibration rule, cal = 0 at 27 C: no low-pass -3 dB crossing above 2 MHz up to 300 MHz"
+      set ac_fail = 1
+      break
+    end
+    set fc_cal0 = $&flp
+  end
+  if $pass = 2
+    if flp <= 0
+      echo "ERROR: calibration rule, cal = 1 at 27 C: no low-pass -3 dB crossing above 2 MHz up to 300 MHz"
+      set ac_fail = 1
+      break
+    end
+    let d0 = abs(ln($fc_cal0 / 20e6))
+    let d1 = abs(ln(flp / 20e6))
+    if d1 < d0
+      set cal_bit = 1
+    else
+      set cal_bit = 0
+    end
+    echo "cal_bit = $cal_bit"
+  end
+
+  * the figures, at the run's temperature
+  if $pass = 3
+    echo "gain_2m_db = $&g2"
+    if flp <= 0
+      echo "ERROR: 20 MHz mode: no low-pass -3 dB crossing above 2 MHz up to 300 MHz"
+      set ac_fail = 1
+    else
+      echo "fc_lp_mhz = $&flp_mhz"
+    end
+    if fhp <= 0
+      echo "ERROR: 20 MHz mode: no high-pass -3 dB crossing below 2 MHz down to 10 kHz"
+      set ac_fail = 1
+    else
+      echo "fc_hp_khz = $&fhp_khz"
+    end
+  end
+  if $pass = 4
+    echo "gain_2m_db = $&g2"
+    if flp <= 0
+      echo "ERROR: 10 MHz mode: no low-pass -3 dB crossing above 2 MHz up to 300 MHz"
+      set ac_fail = 1
+    else
+      echo "fc_lp_10m_mhz = $&flp_mhz"
+    end
+  end
+end
+if $ac_fail = 1
+  echo "ERROR: ac failed, see the lines above"
+  quit 1
+end
+quit 0
+.endc
+.end

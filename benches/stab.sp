@@ -1,0 +1,377 @@
+* stab: loop stability of the giasdc MFB stage, DM and CM loops by Tian's double injection
+*
+* Prints, first for the 20 MHz mode (bw10 = 0, iref 8 uA), then for the 10 MHz
+* mode (bw10 = vdd, iref 4 uA), each figure once per mode:
+*   pm_dm_deg         least phase margin over all unity-gain crossings of the DM loop
+*   ugf_dm_mhz        highest unity-gain frequency of the DM loop
+*   pm_cm_deg         least phase margin over all unity-gain crossings of the CM loop
+*   ugf_cm_mhz        highest unity-gain frequency of the CM loop
+*   lg_cm_lf_db       CM loop gain |T| at 1 kHz, probe at cmfb_o -> cmfb_i (DR-3)
+*   lg_cm_lf_deg      its phase (0 deg: negative feedback; +-180 deg: a negative return ratio)
+*   lg_cm_out_lf_db   CM loop gain |T| at 1 kHz seen by breaking at the OTA outputs alone
+*   lg_cm_out_lf_deg  its phase
+* Calibration bit: every figure of a mode is the worst over cal = 0 and cal = 1
+* (least margin, highest crossing), so no calibration choice is needed here; the
+* 1 kHz gains are taken at cal = 0 (the banks are capacitors and don't move them).
+* Lines "<mode> MHz mode, cal <bit>, ..." give each run's own figures.
+* A failed analysis, an op whose ADC track switches lost their boot level, a DM
+* loop gain that is not positive at 1 kHz, or a loop that never crosses 1 in
+* 1 kHz .. 10 GHz prints "ERROR: ...", no figure for that loop and mode, and
+* ngspice exits with status 1.
+*
+* The stage is built here from its leaves, because a loop can't be broken inside
+* the top-level subcircuit: the instances below are those of spice/giasdc.spice
+* (cells, parameters, wire loads), the nets renamed only where a probe cuts them
+* (oap, oan: the OTA side of outp, outn; cmo, cmi: cmfb_o and cmfb_i sides of
+* cmfb). tests/test_stab_top.py fails when they differ.
+*
+* Probes (Tian, Kozak, Hashimoto, Ulrich, Sears, "Striving for small-signal
+* stability", IEEE Circuits and Devices Magazine, 2001): each probe is a 0 V
+* source in series with the loop (driver side -> load side) and a 0 A current
+* source into the load side; one run excites only the voltage sources, a second
+* run only the current sources.
+*   DM: a probe in each output line, between the OTA outputs (oap, oan) and all
+*       they drive (MFB, both banks, wire loads, ADC front ends), excited in
+*       anti-phase (0.5 at 0 deg and 0.5 at 180 deg), so the injection is purely
+*       differential and the quantities below are differential (p minus n).
+*       The CMFB senses inside giasdc_ota, on the driver side: this probe leaves
+*       the CMFB closed. Excited in phase, the same probes give lg_cm_out_lf_db.
+*   CM: one probe in the wire cmfb_o (cmo, error amplifier output) -> cmfb_i
+*       (cmi, gates of the first-stage loads).
+* Run 1 (voltage injection): Tv = -v(driver side) / v(load side)
+* Run 2 (current injection, 1 A in total into the load side):
+*   Ti = -i_d / (i_d + 1), i_d = current from the driver side through the probe
+* T = (Tv*Ti - 1) / (Tv + Ti + 2), i.e. 1/(1+T) = 1/(1+Tv) + 1/(1+Ti).
+* Sign: T is the return ratio, positive (phase near 0 deg) at low frequency for a
+* loop that is negative feedback on its own. Phase is unwrapped continuously from
+* 1 kHz, starting in (-270, 90] deg; phase margin = 180 deg + phase(T) at a
+* crossing. Crossings: every sign change of |T| - 1 between two sweep points
+* (falling or rising), placed by linear interpolation of dB(T) against log f;
+* the phase is interpolated at the same place.
+*
+* The CM return ratio at cmfb is negative at low frequency in this design (phase
+* near -180 deg at 1 kHz): both inputs are AC-coupled, so at low frequency the
+* MFB resistors hold the OTA's input common mode at its output common mode, and
+* through the input pair's tail this closes a second CM loop, of positive
+* feedback, that the cmfb probe leaves closed. With the CMFB open it exceeds 1
+* (dev run, tt 27 C: 34 dB at 180 deg), so T(cmfb) = A/(1 + B) turns negative;
+* the CMFB loop alone (dev run, OTA gates held by an L/C break) has 49 dB. The
+* deck accepts this sign for the CM loop (a note line says so) and still reads
+* the margin as 180 deg + phase at the crossing, the angle between T and -1. A
+* dev run checked that reading in the time domain: a 10 uA CM current step into
+* both outputs rang at 34.5 MHz, decaying to 0.67 each period (damping 0.064,
+* about 7 deg), where this deck gave 8 deg at a 33 MHz crossing (tt 27 C, 20 MHz
+* mode, cal = 0).
+*
+* Bench models as in lib/stage.spice (the same element names): inp and inn each
+* through 500 ohm and 1 pF, sig and inn's source at the stiff vcm = vdd/2; vocm
+* from vcm through 1 kohm with 10 pF; iref from a current source (8 uA, 4 uA in
+* the 10 MHz mode) with 20 Mohm and 0.5 pF beside it; the ADC front end on each
+* output (lib/adcfe.spice) held in track: trk at vdd, rst at 0.
+* Needs: .param vdd, the kit MOS, RES and CAP models, the four leaf cells.
+
+.include lib/adcfe.spice
+
+*------------------------------------------------------------------------
+* bench models (lib/stage.spice); vsig has no AC here
+*------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vdd/2}
+vsig sig 0 {vdd/2}
+rsp sig inp 500
+csp inp 0 1p
+rsn vcm inn 500
+csn inn 0 1p
+rvo vcm vocm 1k
+cvo vocm 0 10p
+* .control sets iiref to 4u and vbw10 to vdd in the 10 MHz mode, vcal to vdd for cal = 1
+.param iref=8u
+iiref vdd iref {iref}
+rref vdd iref 20meg
+cref vdd iref 0.5p
+vbw10 bw10 0 0
+vcal cal 0 0
+* supply as a vector for .control
+.csparam vdd_v={vdd}
+
+*------------------------------------------------------------------------
+* the stage: the instances of spice/giasdc.spice, probe nets renamed
+*------------------------------------------------------------------------
+xota vgp vgn oap oan vocm cmo cmi ibn ibp vdd vss giasdc_ota
+xbias iref ibn ibp vdd vss giasdc_bias
+xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
+xmode xp xn vgp vgn outp outn vocm bw10 vdd vss giasdc_bank c1w=37.4u c1l=37.4u c1m=1 c2w=10.9u c2l=10.9u c2m=1
+xcal xp xn vgp vgn outp outn vocm cal vdd vss giasdc_bank c1w=23.7u c1l=23.7u c1m=1 c2w=6.9u c2l=6.9u c2m=1
+* wire loads: the output wires run from the OTA to the ADC, so they sit on the load side
+xwop outp vss cparasitic c=30f
+xwon outn vss cparasitic c=30f
+xwxp xp vss cparasitic c=15f
+xwxn xn vss cparasitic c=15f
+xwgp vgp vss cparasitic c=10f
+xwgn vgn vss cparasitic c=10f
+xwcm cmi vss cparasitic c=5f
+xwbn ibn vss cparasitic c=10f
+xwbp ibp vss cparasitic c=10f
+
+*------------------------------------------------------------------------
+* probes: 0 V in series (driver -> load), 0 A into the load side
+*------------------------------------------------------------------------
+vdmp oap outp dc 0 ac 0 0
+vdmn oan outn dc 0 ac 0 0
+idmp 0 outp dc 0 ac 0 0
+idmn 0 outn dc 0 ac 0 0
+vcmi cmo cmi dc 0 ac 0 0
+icmi 0 cmi dc 0 ac 0 0
+
+*------------------------------------------------------------------------
+* ADC front ends held in track (switch on, reset off)
+*------------------------------------------------------------------------
+vtrk trk 0 {vdd}
+vtrkb trkb 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+xsp outp csp vcm trk rst trkb rstb vdd vss bench_sampler
+xsn outn csn vcm trk rst trkb rstb vdd vss bench_sampler
+* Track switch gate. The operating point leaves the boot capacitor without its
+* charge: with trk tied high the track switch's gate g floats at a leakage-set
+* level (1.12 V at tt 85 C, Ron about 3x its track value). 10 Mohm from
+* 1.35 vdd (g = src + 0.85 vdd, the boot level of lib/adcfe.spice) sets g's DC
+* level as in track; above about 50 kHz (10 Mohm against the 0.3 pF boot
+* capacitor) g follows the switch's source as in track. Below, g is held, which
+* changes nothing small-signal: at Vds = 0 the switch's gm is 0. (1 Gohm lost the
+* level to leakage at 85 C.) .control checks the level (node names of
+* lib/adcfe.spice: bench_sampler xtrk, bench_bootsw g and ct).
+vgboot gboot 0 {1.35*vdd}
+rgbp xsp.xtrk.g gboot 10meg
+rgbn xsn.xtrk.g gboot 10meg
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* 1 when any loop of any mode fails; becomes the exit status
+set stab_fail = 0
+let vdd_n = vdd_v
+foreach mode 20 10
+  * worst over the two calibration runs of this mode (strings carried across plots)
+  set pm_dm_w = 1e9
+  set pm_cm_w = 1e9
+  set ugf_dm_w = 0
+  set ugf_cm_w = 0
+  set ok_dm = 1
+  set ok_cm = 1
+  foreach calbit 0 1
+    * plots of earlier runs are dropped so no stale vector can be read
+    destroy all
+    let vdd_n = vdd_v
+    if $mode = 10
+      alter vbw10 dc = $&vdd_n
+      alter iiref dc = 4u
+    else
+      alter vbw10 dc = 0
+      alter iiref dc = 8u
+    end
+    if $calbit = 1
+      alter vcal dc = $&vdd_n
+    else
+      alter vcal dc = 0
+    end
+    * the track switches must be on at their boot level (see gboot)
+    op
+    let ctp = 0
+    let ctn = 0
+    let ctp = v(xsp.xtrk.ct)
+    let ctn = v(xsn.xtrk.ct)
+    let ctmin = 1.25 * vdd_n
+    if ctp < ctmin or ctn < ctmin
+      echo "ERROR: $mode MHz mode, cal $calbit: ADC track switch gates not at their boot level (ct = $&ctp, $&ctn V)"
+      set stab_fail = 1
+    end
+
+    * --- DM, run 1: voltage injection, 0.5 V per line in anti-phase
+    alter vdmp acmag = 0.5
+    alter vdmn acmag = 0.5
+    alter vdmn acphase = 180
+    ac dec 100 1k 10g
+    let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+    set p_dmv = $curplot
+    alter vdmp acmag = 0
+    alter vdmn acmag = 0
+    * --- DM, run 2: current injection, 0.5 A per line in anti-phase (1 A DM)
+    alter idmp acmag = 0.5
+    alter idmn acmag = 0.5
+    alter idmn acphase = 180
+    ac dec 100 1k 10g
+    let i_d = i(vdmp) - i(vdmn)
+    let ti = -i_d / (i_d + 1)
+    let tv = {$p_dmv}.tv
+    let t_dm = (tv*ti - 1) / (tv + ti + 2)
+    set p_dm = $curplot
+    alter idmp acmag = 0
+    alter idmn acmag = 0
+
+    * --- CM, run 1: voltage injection in cmfb_o -> cmfb_i
+    alter vcmi acmag = 1
+    ac dec 100 1k 10g
+    let tv = -v(cmo) / v(cmi)
+    set p_cmv = $curplot
+    alter vcmi acmag = 0
+    * --- CM, run 2: current injection into cmfb_i
+    alter icmi acmag = 1
+    ac dec 100 1k 10g
+    let i_d = i(vcmi)
+    let ti = -i_d / (i_d + 1)
+    let tv = {$p_cmv}.tv
+    let t_cm = (tv*ti - 1) / (tv + ti + 2)
+    let t_dm = {$p_dm}.t_dm
+    alter icmi acmag = 0
+
+    * --- crossings and margins, DM then CM (both in the last plot)
+    foreach lp dm cm
+      let t = t_{$lp}
+      * npt stays 0 when the vector is missing (a failed analysis)
+      let npt = 0
+      let npt = length(t)
+      if npt < 2
+        echo "ERROR: $mode MHz mode, cal $calbit, $lp loop: no loop gain (analysis failed)"
+        set stab_fail = 1
+        set ok_{$lp} = 0
+      else
+        let f = real(frequency)
+        let mdb = db(t)
+        let ph = cph(t) * 180 / pi
+        * phase at 1 kHz taken in (-270, 90] deg
+        if ph[0] > 90
+          let ph = ph - 360
+        end
+        let ph0 = ph[0]
+        let nx = 0
+        let pmmin = 1e9
+        let ugf = 0
+        let k = 1
+        while k < npt
+          let d0 = mdb[k-1]
+          let d1 = mdb[k]
+          if (d0 >= 0 and d1 < 0) or (d0 < 0 and d1 >= 0)
+            let x = d0 / (d0 - d1)
+            let fx = f[k-1] * exp(x * ln(f[k] / f[k-1]))
+            let pm = 180 + ph[k-1] + x * (ph[k] - ph[k-1])
+            if pm < pmmin
+              let pmmin = pm
+            end
+            if fx > ugf
+              let ugf = fx
+            end
+            let nx = nx + 1
+          end
+          let k = k + 1
+        end
+        let sane = 1
+        if abs(ph0) >= 90
+          if $lp = dm
+            echo "ERROR: $mode MHz mode, cal $calbit, dm loop: phase of T at 1 kHz is $&ph0 deg, not near 0 (probe or sign broken)"
+            set stab_fail = 1
+            set ok_dm = 0
+            let sane = 0
+          else
+            echo "note: $mode MHz mode, cal $calbit, cm loop: the return ratio at cmfb is negative at 1 kHz (phase $&ph0 deg); see the deck's header"
+          end
+        end
+        if sane = 1
+          if nx = 0
+            let lf_db = mdb[0]
+            echo "ERROR: $mode MHz mode, cal $calbit, $lp loop: loop gain never crosses 1 in 1 kHz .. 10 GHz (|T| at 1 kHz is $&lf_db dB)"
+            set stab_fail = 1
+            set ok_{$lp} = 0
+          else
+            let ugf_mhz = ugf / 1e6
+            echo "$mode MHz mode, cal $calbit, $lp loop: $&nx crossing(s), least margin $&pmmin deg, highest crossing $&ugf_mhz MHz"
+            let wpm = $pm_{$lp}_w
+            if pmmin < wpm
+              set pm_{$lp}_w = "$&pmmin"
+            end
+            let wugf = $ugf_{$lp}_w
+            if ugf_mhz > wugf
+              set ugf_{$lp}_w = "$&ugf_mhz"
+            end
+          end
+        end
+      end
+    end
+
+    if $calbit = 0
+      * DR-3: CM loop gain at 1 kHz at cmfb ...
+      let ncm = 0
+      let ncm = length(t_cm)
+      if ncm >= 2
+        let lg_db = db(t_cm[0])
+        let lg_deg = cph(t_cm)[0] * 180 / pi
+        set lgcm_db = "$&lg_db"
+        set lgcm_deg = "$&lg_deg"
+      else
+        set lgcm_db = none
+      end
+      * ... and breaking at the OTA outputs alone: the DM probes excited in phase
+      alter vdmp acmag = 0.5
+      alter vdmn acmag = 0.5
+      alter vdmn acphase = 0
+      ac lin 1 1k 1k
+      let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
+      set p_ocv = $curplot
+      alter vdmp acmag = 0
+      alter vdmn acmag = 0
+      alter idmp acmag = 0.5
+      alter idmn acmag = 0.5
+      alter idmn acphase = 0
+      ac lin 1 1k 1k
+      let i_d = i(vdmp) + i(vdmn)
+      let ti = -i_d / (i_d + 1)
+      let tv = {$p_ocv}.tv
+      let t_oc = (tv*ti - 1) / (tv + ti + 2)
+      alter idmp acmag = 0
+      alter idmn acmag = 0
+      let noc = 0
+      let noc = length(t_oc)
+      if noc >= 1
+        let lgo_db = db(t_oc[0])
+        let lgo_deg = cph(t_oc)[0] * 180 / pi
+        set lgout_db = "$&lgo_db"
+        set lgout_deg = "$&lgo_deg"
+      else
+        set lgout_db = none
+      end
+    end
+  end
+
+  * --- the mode's figures: worst over both calibration runs
+  if $ok_dm = 1
+    echo "pm_dm_deg = $pm_dm_w"
+    echo "ugf_dm_mhz = $ugf_dm_w"
+  end
+  if $ok_cm = 1
+    echo "pm_cm_deg = $pm_cm_w"
+    echo "ugf_cm_mhz = $ugf_cm_w"
+  end
+  if $lgcm_db = none
+    echo "ERROR: $mode MHz mode: no CM loop gain at 1 kHz"
+    set stab_fail = 1
+  else
+    echo "lg_cm_lf_db = $lgcm_db"
+    echo "lg_cm_lf_deg = $lgcm_deg"
+  end
+  if $lgout_db = none
+    echo "ERROR: $mode MHz mode: no CM loop gain at the outputs"
+    set stab_fail = 1
+  else
+    echo "lg_cm_out_lf_db = $lgout_db"
+    echo "lg_cm_out_lf_deg = $lgout_deg"
+  end
+end
+if $stab_fail = 1
+  echo "ERROR: stab failed, see the lines above"
+  quit 1
+end
+quit 0
+.endc
+
+.end

@@ -1,0 +1,60 @@
+# Design notes
+
+Each design failure met on the way, with its cause and its fix. Figures name the run that
+made them; "dev run" means a plain ngspice deck run by hand during design on the
+schematic at tt (1.2 V, 27 C) with ideal resistors and capacitors standing in for the MFB
+network, not a bench of the project.
+
+## 1. First OTA latched with both outputs at 0 V (start-up)
+
+- Seen: the first OTA steered only part of the PMOS load current through the CMFB (the
+  rest a fixed mirror, one of DR-11's two options). In a dev run with both input sources
+  at 0 V and a 1 us supply ramp, the outputs stayed at 0 V for the whole 10 us run.
+- Cause: with the inputs at ground the only DC path to the OTA gates is R3 from the
+  outputs, so the NMOS input pair starts off; the fixed load part then pulls both
+  first-stage outputs to vdd, which turns the PMOS second stage off while its NMOS sinks
+  hold the outputs at 0 V. The CMFB can't pull out of it: its error pair sees vocm
+  against 0 V and can only lower the load current that the fixed part already exceeds.
+  A bench whose vcm ramps with the supply lifts the gates through Cc and hides the latch.
+- Fix: see notes 2 and 3; the startup bench runs with the inputs held at ground and from
+  forced-low outputs as well as from the normal rest level.
+
+## 2. First start-up path regulated the output common mode to 0.31 V
+
+- Seen: a start-up NMOS driven from the sensed output common mode (on while the
+  outputs are low) pulled the first-stage outputs down; in the dev run the outputs came
+  up but settled at 0.31 V common mode instead of vocm = 0.6 V.
+- Cause: the device never turned fully off near the operating point: its gate sat at the
+  sensed CM, one threshold above ground, so it fought the CMFB and took over the loop.
+- Fix (note 3): the start-up device is switched by a separate node `st` that a weak PMOS
+  pulls up and an NMOS from the sensed CM pulls down hard once the outputs are up, so the
+  pull-down devices on the first-stage outputs are fully off in operation.
+
+## 3. Fix adopted for start-up and CM control
+
+- All load current runs under the CMFB (no fixed part), the CMFB error pair is
+  degenerated (rppd between its sources) to hold the CM unity gain low (DR-11), and the
+  start-up pull-downs on both first-stage outputs are gated by `st`.
+- Dev run, inputs at 0 V, 1 us ramp: outputs settled at 0.598 V CM at tt and 0.533 V at
+  ss, 1.08 V, 0 C (vocm 0.54 V there). The project's startup bench now carries the cases
+  (settle_gnd_us, settle_low_us).
+
+## 4. Mirror ratios from unequal devices gave 120 mV CM error
+
+- Seen: the first bias tree scaled currents with devices of different width, finger
+  count and drain voltage; the output CM sat 120 mV off vocm in a dev run.
+- Cause: unequal VDS and edge effects between devices of different shape move the
+  mirror ratios by tens of percent at these short lengths, and the CMFB's limited range
+  took up the error.
+- Fix: every mirror is built from one unit device (NMOS W 2 um, L 1 um, 8 uA) repeated
+  with m, loads and second-stage devices likewise from their own units.
+
+## 5. Coupling capacitors sized for a single-ended input set the high-pass at 0.88 MHz
+
+- Seen (plan): Cc of about 43 pF was sized from a 7.3 kohm input resistance, which holds
+  only when inp alone has a Cc. With both inputs coupled (DR-4) the OTA holds its gates
+  equal and the differential gain is R3/Z with Z = R1 + 1/(s Cc) on each side, so the
+  corner is 1/(2 pi R1 Cc) = 881 kHz at R1 = 4.2 kohm, against the 0.5 MHz of the
+  specification.
+- Fix: each Cc is 76 pF (12 cap_cmim of 65 x 65 um); dev run: high-pass corner 486 kHz.
+  A project row (fc_hp in signoff/giasdc.toml) holds ac.fc_hp_khz near 500 kHz.
