@@ -1,6 +1,8 @@
 * ac: small-signal response of the giasdc stage, both modes, calibration bit by the rule
 *
 * Prints (units as the rows of signoff/giasdc.limits.toml):
+*   fc_cal0_27c_mhz, fc_cal1_27c_mhz  for information: the two low-pass corners that the
+*                  rule compares (the calibration step, design review DR-5)
 *   cal_bit        the calibration bit chosen by the rule (architecture.md section 4):
 *                  at the run's process, supply and passives and at 27 C, 20 MHz mode
 *                  (bw10 = 0, iref 8 uA), cal = 0 and cal = 1 are simulated and the bit
@@ -20,7 +22,8 @@
 * boot level prints "ERROR: ...", no figure for it, and ngspice exits with status 1.
 *
 * Sweep: 200 points a decade, 10 kHz to 300 MHz; gains and corners are interpolated
-* linearly in dB against log f between neighbouring points (steps of 1.2 %).
+* linearly in dB against log f between neighbouring points (steps of 1.2 %). Checked
+* once at tt, 27 C against 2000 points a decade: corners within 0.003 %, gains 0.0001 dB.
 * Supply, mode level and track levels all follow {vdd}; the temperature is read back
 * from the run (B source on temper), so the rows' `at` sweeps act on this deck.
 .include ../spice/giasdc.spice
@@ -43,10 +46,10 @@ vrstb rstb 0 {vdd}
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 * Track switch gate. At DC the boot capacitor holds no charge and the gate g floats
-* at a leakage-set level. Pinned as in benches/stab.sp, but 1 Gohm from 1.35 vdd held
-* g only at 27 C: at 85 C the off pull-down stack (md1, md2) leaks some 4 nA and g fell
-* to 1.25 V at 1.2 V supply (1.12 V at 1.08 V; 100 Mohm), leaving the switch Vgs at
-* 0.65 V in place of its boot value (runs at tt, 85 C). Here 1 Mohm ties g to its track
+* at a leakage-set level. A resistor from a fixed 1.35 vdd held g only near 27 C: at
+* 85 C the off pull-down stack (md1, md2) leaks a few nA, and through 100 Mohm g sat at
+* 1.25 V with a 1.2 V supply (1.12 V at 1.08 V), a switch Vgs of 0.65 V in place of
+* 1.02 V; through 1 Gohm ct fell below vdd (runs at tt, 85 C). Here 1 Mohm ties g to its track
 * level, the switch input plus 0.85 vdd (the boot level of lib/adcfe.spice), through a
 * VCVS that follows the input: g stays within a few mV of the boot level at DC and
 * follows the input at every frequency, as the boot capacitor makes it in track. The
@@ -66,7 +69,6 @@ bt t 0 v=temper
 set num_threads=1
 save v(outp) v(outn) v(sig) v(t) v(xsp.xtrk.ct) v(xsn.xtrk.ct) v(xsp.xtrk.g) v(xsn.xtrk.g)
 set ac_fail = 0
-set pass_fail = 0
 * the run's own temperature, restored after the rule's two analyses at 27 C
 op
 let trv = 0
@@ -190,6 +192,7 @@ foreach pass 1 2 3 4
       break
     end
     set fc_cal0 = $&flp
+    echo "fc_cal0_27c_mhz = $&flp_mhz"
   end
   if $pass = 2
     if flp <= 0
@@ -197,6 +200,7 @@ foreach pass 1 2 3 4
       set ac_fail = 1
       break
     end
+    echo "fc_cal1_27c_mhz = $&flp_mhz"
     let d0 = abs(ln($fc_cal0 / 20e6))
     let d1 = abs(ln(flp / 20e6))
     if d1 < d0

@@ -160,6 +160,8 @@ foreach mode 20 10
   set ugf_cm_w = 0
   set ok_dm = 1
   set ok_cm = 1
+  set ok_lg = 0
+  set ok_lgo = 0
   foreach calbit 0 1
     * plots of earlier runs are dropped so no stale vector can be read
     destroy all
@@ -227,15 +229,25 @@ foreach mode 20 10
     alter icmi acmag = 0
 
     * --- crossings and margins, DM then CM (both in the last plot)
-    foreach lp dm cm
-      let t = t_{$lp}
+    foreach loop 1 2
+      if $loop = 1
+        set lp = dm
+        let t = t_dm
+      else
+        set lp = cm
+        let t = t_cm
+      end
       * npt stays 0 when the vector is missing (a failed analysis)
       let npt = 0
       let npt = length(t)
       if npt < 2
         echo "ERROR: $mode MHz mode, cal $calbit, $lp loop: no loop gain (analysis failed)"
         set stab_fail = 1
-        set ok_{$lp} = 0
+        if $loop = 1
+          set ok_dm = 0
+        else
+          set ok_cm = 0
+        end
       else
         let f = real(frequency)
         let mdb = db(t)
@@ -268,7 +280,7 @@ foreach mode 20 10
         end
         let sane = 1
         if abs(ph0) >= 90
-          if $lp = dm
+          if $loop = 1
             echo "ERROR: $mode MHz mode, cal $calbit, dm loop: phase of T at 1 kHz is $&ph0 deg, not near 0 (probe or sign broken)"
             set stab_fail = 1
             set ok_dm = 0
@@ -282,17 +294,33 @@ foreach mode 20 10
             let lf_db = mdb[0]
             echo "ERROR: $mode MHz mode, cal $calbit, $lp loop: loop gain never crosses 1 in 1 kHz .. 10 GHz (|T| at 1 kHz is $&lf_db dB)"
             set stab_fail = 1
-            set ok_{$lp} = 0
+            if $loop = 1
+              set ok_dm = 0
+            else
+              set ok_cm = 0
+            end
           else
             let ugf_mhz = ugf / 1e6
             echo "$mode MHz mode, cal $calbit, $lp loop: $&nx crossing(s), least margin $&pmmin deg, highest crossing $&ugf_mhz MHz"
-            let wpm = $pm_{$lp}_w
-            if pmmin < wpm
-              set pm_{$lp}_w = "$&pmmin"
+            if $loop = 1
+              let wpm = $pm_dm_w
+              let wugf = $ugf_dm_w
+            else
+              let wpm = $pm_cm_w
+              let wugf = $ugf_cm_w
             end
-            let wugf = $ugf_{$lp}_w
+            if pmmin < wpm
+              let wpm = pmmin
+            end
             if ugf_mhz > wugf
-              set ugf_{$lp}_w = "$&ugf_mhz"
+              let wugf = ugf_mhz
+            end
+            if $loop = 1
+              set pm_dm_w = "$&wpm"
+              set ugf_dm_w = "$&wugf"
+            else
+              set pm_cm_w = "$&wpm"
+              set ugf_cm_w = "$&wugf"
             end
           end
         end
@@ -304,18 +332,18 @@ foreach mode 20 10
       let ncm = 0
       let ncm = length(t_cm)
       if ncm >= 2
+        let phv = cph(t_cm) * 180 / pi
         let lg_db = db(t_cm[0])
-        let lg_deg = cph(t_cm)[0] * 180 / pi
+        let lg_deg = phv[0]
         set lgcm_db = "$&lg_db"
         set lgcm_deg = "$&lg_deg"
-      else
-        set lgcm_db = none
+        set ok_lg = 1
       end
       * ... and breaking at the OTA outputs alone: the DM probes excited in phase
       alter vdmp acmag = 0.5
       alter vdmn acmag = 0.5
       alter vdmn acphase = 0
-      ac lin 1 1k 1k
+      ac dec 5 1k 10k
       let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
       set p_ocv = $curplot
       alter vdmp acmag = 0
@@ -323,7 +351,7 @@ foreach mode 20 10
       alter idmp acmag = 0.5
       alter idmn acmag = 0.5
       alter idmn acphase = 0
-      ac lin 1 1k 1k
+      ac dec 5 1k 10k
       let i_d = i(vdmp) + i(vdmn)
       let ti = -i_d / (i_d + 1)
       let tv = {$p_ocv}.tv
@@ -332,13 +360,13 @@ foreach mode 20 10
       alter idmn acmag = 0
       let noc = 0
       let noc = length(t_oc)
-      if noc >= 1
+      if noc >= 2
+        let phv = cph(t_oc) * 180 / pi
         let lgo_db = db(t_oc[0])
-        let lgo_deg = cph(t_oc)[0] * 180 / pi
+        let lgo_deg = phv[0]
         set lgout_db = "$&lgo_db"
         set lgout_deg = "$&lgo_deg"
-      else
-        set lgout_db = none
+        set ok_lgo = 1
       end
     end
   end
@@ -352,14 +380,14 @@ foreach mode 20 10
     echo "pm_cm_deg = $pm_cm_w"
     echo "ugf_cm_mhz = $ugf_cm_w"
   end
-  if $lgcm_db = none
+  if $ok_lg = 0
     echo "ERROR: $mode MHz mode: no CM loop gain at 1 kHz"
     set stab_fail = 1
   else
     echo "lg_cm_lf_db = $lgcm_db"
     echo "lg_cm_lf_deg = $lgcm_deg"
   end
-  if $lgout_db = none
+  if $ok_lgo = 0
     echo "ERROR: $mode MHz mode: no CM loop gain at the outputs"
     set stab_fail = 1
   else

@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} -280 -730 0 1 {name=l17 sig_type=std_logic lab=o1p}
 C {devices/lab_pin.sym} -320 -700 2 0 {name=l18 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} -280 -670 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -280 -700 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -700 0 0 {name=M3 l=1u w=3u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -700 0 0 {name=M3 l=0.5u w=1.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 -670 0 1 {name=l21 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} 100 -700 2 0 {name=l22 sig_type=std_logic lab=cmfb_i}
 C {devices/lab_pin.sym} 140 -730 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 140 -700 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {loads: all load current is set by the CMFB (6 units of the CMFB diode = 48 uA); no fixed part, so no latch at 0 V} 180 -660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -700 0 0 {name=M4 l=1u w=3u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+T {loads: all load current is set by the CMFB (6 units of 8 uA = 48 uA, 3x the CMFB diode); no fixed part, so no latch at 0 V; short L 0.5 um keeps cmfb_i light (CM pole above 100 MHz)} 180 -660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -700 0 0 {name=M4 l=0.5u w=1.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -670 0 1 {name=l25 sig_type=std_logic lab=o1p}
 C {devices/lab_pin.sym} 520 -700 2 0 {name=l26 sig_type=std_logic lab=cmfb_i}
 C {devices/lab_pin.sym} 560 -730 0 1 {name=l27 sig_type=std_logic lab=vdd}
@@ -103,13 +103,13 @@ C {devices/lab_pin.sym} 120 -70 1 0 {name=l58 sig_type=std_logic lab=vcms}
 C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=CCMN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -130 3 0 {name=l59 sig_type=std_logic lab=von}
 C {devices/lab_pin.sym} 540 -70 1 0 {name=l60 sig_type=std_logic lab=vcms}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 0 {name=M13A l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 0 {name=M13A l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l61 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 940 -100 2 0 {name=l62 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 980 -70 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -100 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {CMFB error amplifier tails: 1 unit each = 8 uA} 1020 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M13B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB error amplifier tails: 2 units each = 16 uA (gm14 up, so the cmfb_o pole sits well above the CM crossing)} 1020 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M13B l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 70 0 1 {name=l65 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} -320 100 2 0 {name=l66 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} -280 130 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -118,24 +118,24 @@ C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=RDG w=1u l=150u model=rppd body=vss spi
 C {devices/lab_pin.sym} 120 70 3 0 {name=l69 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 120 130 1 0 {name=l70 sig_type=std_logic lab=sb}
 T {degeneration 39 kohm between the pair's sources: CM unity gain kept below the second pole} 180 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=M11 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=M11 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 70 0 1 {name=l71 sig_type=std_logic lab=cmfb_o}
 C {devices/lab_pin.sym} 520 100 2 0 {name=l72 sig_type=std_logic lab=vcms}
 C {devices/lab_pin.sym} 560 130 0 1 {name=l73 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 560 100 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {error pair: weak inversion, L 1 um; vcms side drives the diode that is cmfb_o} 600 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M12 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {error pair: W/L 20/1 um, weak inversion (VGS low enough for the tail at ss); vcms side drives the diode that is cmfb_o} 600 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M12 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 70 0 1 {name=l75 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 940 100 2 0 {name=l76 sig_type=std_logic lab=vocm}
 C {devices/lab_pin.sym} 980 130 0 1 {name=l77 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 980 100 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=M14 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=M14 l=0.5u w=1.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 330 0 1 {name=l79 sig_type=std_logic lab=cmfb_o}
 C {devices/lab_pin.sym} -320 300 2 0 {name=l80 sig_type=std_logic lab=cmfb_o}
 C {devices/lab_pin.sym} -280 270 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -280 300 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {diode loads: unit of the core loads (1:6)} -240 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 300 0 0 {name=M15 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode loads: 2 units of the core loads (mirror 1:3), 16 uA} -240 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 300 0 0 {name=M15 l=0.5u w=1.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 330 0 1 {name=l83 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 100 300 2 0 {name=l84 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 140 270 0 1 {name=l85 sig_type=std_logic lab=vdd}

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Start-up settling time of the two outputs against vocm, as the ADC samples them.
+
+usage: settle.py [options] NAME=FILE [NAME=FILE ...]
+
+Each FILE is written by ngspice `wrdata FILE v(outp) v(outn) v(vocm)` from a
+transient that starts with the supply ramp: columns t outp t outn t vocm (ngspice
+repeats the time column before every vector; one time column, as with
+wr_singlescale, is also accepted, as is one header line of vector names).
+
+The outputs carry the sampling switches' kicks at the edges of every track
+phase (tens of mV for a fraction of a ns), so they are read where the ADC reads
+them: at the end of each track phase, t_k = k*period + phase, by linear
+interpolation, for t_k >= ramp end. e_k = max(|outp - vocm|, |outn - vocm|).
+The settling time is t_j - ramp end, where t_j is the first read after the last
+one with e_k > band (0 when no read after the ramp's end is outside the band);
+its resolution is one period.
+
+Printed per file: "NAME = settling time in us". A file whose outputs are
+outside the band at its last read, or inside it for less than --min-hold before
+the end of the run (a latch, or no settling within the run), prints
+"NAME = failed", and the script exits 1 after the other files. A missing or
+garbled file, a file that ends before ramp end + min-hold, or a NaN exits 1 at once
+with a message on stderr, with no figure for that file.
+"""
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+
+class Garbled(Exception):
+    pass
+
+
+def is_number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False
+
+
+def read_columns(path):
+    """t, outp, outn, vocm from a wrdata file (6 columns, or 4 with a single time column)."""
+    rows = []
+    with open(path) as f:
+        lines = f.read().splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if not all(is_number(w) for w in words):
+            if i == 0 and not rows:
+                continue  # one header line of vector names
+            raise Garbled("%s: line %d is not numbers: %r" % (path, i + 1, line[:80]))
+        rows.append([float(w) for w in words])
+    if not rows:
+        raise Garbled("%s: no data" % path)
+    width = {len(r) for r in rows}
+    if len(width) != 1:
+        raise Garbled("%s: rows of unequal length %s" % (path, sorted(width)))
+    a = np.array(rows)
+    if a.shape[1] == 6:
+        if not (np.array_equal(a[:, 0], a[:, 2]) and np.array_equal(a[:, 0], a[:, 4])):
+            raise Garbled("%s: the repeated time columns differ" % path)
+        t, p, n, c = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
+    elif a.shape[1] == 4:
+        t, p, n, c = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
+    else:
+        raise Garbled("%s: %d columns, expected t outp [t] outn [t] vocm" % (path, a.shape[1]))
+    if not np.all(np.isfinite(a)):
+        raise Garbled("%s: NaN or infinite value" % path)
+    if np.any(np.diff(t) <= 0):
+        raise Garbled("%s: time does not increase" % path)
+    return t, p, n, c
+
+
+def settle_time(t, outp, outn, vocm, ramp_end, period, phase, band, min_hold):
+    """Settling time in s after ramp_end, or None when the outputs don't stay in the band."""
+    if t[-1] < ramp_end + min_hold:
+        raise Garbled("the run ends at %g s, before ramp end + min-hold = %g s"
+                      % (t[-1], ramp_end + min_hold))
+    k0 = math.ceil((ramp_end - phase) / period - 1e-9)
+    k1 = math.floor((t[-1] - phase) / period + 1e-9)
+    tk = np.arange(k0, k1 + 1) * period + phase
+    tk = tk[(tk >= ramp_end) & (tk <= t[-1])]
+    if len(tk) < 2:
+        raise Garbled("fewer than 2 reads after the ramp's end")
+    c = np.interp(tk, t, vocm)
+    e = np.maximum(np.abs(np.interp(tk, t, outp) - c), np.abs(np.interp(tk, t, outn) - c))
+    out = np.nonzero(e > band)[0]
+    if len(out) == 0:
+        j = 0
+    elif out[-1] == len(tk) - 1:
+        return None  # outside the band at the end of the run
+    else:
+        j = out[-1] + 1
+    if tk[-1] - tk[j] < min_hold:
+        return None  # not shown to stay in the band
+    return tk[j] - ramp_end
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("runs", nargs="+", metavar="NAME=FILE")
+    ap.add_argument("--ramp-end", type=float, default=1e-6, help="end of the supply ramp, s")
+    ap.add_argument("--period", type=float, default=25e-9, help="ADC clock period, s")
+    ap.add_argument("--phase", type=float, default=6.0e-9,
+                    help="read time within the period, s (end of track: trk falls at 6.25 ns)")
+    ap.add_argument("--band", type=float, default=0.02, help="allowed |out - vocm|, V")
+    ap.add_argument("--min-hold", type=float, default=1e-6,
+                    help="least time in the band before the end of the run, s")
+    args = ap.parse_args(argv)
+    if not (args.period > 0 and 0 <= args.phase < args.period and args.band > 0 and args.min_hold > 0):
+        sys.stderr.write("error: bad --period, --phase, --band or --min-hold\n")
+        return 2
+    runs = []
+    for item in args.runs:
+        name, sep, path = item.partition("=")
+        if not sep or not re.fullmatch(r"[A-Za-z_]\w*", name) or not path:
+            sys.stderr.write("error: %r is not NAME=FILE\n" % item)
+            return 2
+        runs.append((name, path))
+    status = 0
+    for name, path in runs:
+        try:
+            t, p, n, c = read_columns(path)
+            ts = settle_time(t, p, n, c, args.ramp_end, args.period, args.phase,
+                             args.band, args.min_hold)
+        except (OSError, Garbled) as err:
+            sys.stderr.write("error: %s: %s\n" % (name, err))
+            return 1
+        if ts is None:
+            print("%s = failed" % name)
+            sys.stderr.write("error: %s: outputs not within %g V of vocm at the end of %s "
+                             "(or for less than %g s)\n" % (name, args.band, path, args.min_hold))
+            status = 1
+        else:
+            print("%s = %.4f" % (name, ts * 1e6))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -58,3 +58,21 @@ network, not a bench of the project.
   specification.
 - Fix: each Cc is 76 pF (12 cap_cmim of 65 x 65 um); dev run: high-pass corner 486 kHz.
   A project row (fc_hp in signoff/giasdc.toml) holds ac.fc_hp_khz near 500 kHz.
+
+## 6. The common-mode loop rang at 34 MHz with a damping of 0.06
+
+- Seen: the first stab runs (tt, 0 C and 85 C) printed pm_cm_deg of 3 to 7 deg. A
+  plain transient stood in as an own check of the probe: a 20 uA common-mode current step
+  into both outputs (stage at rest, 1 pF on each output, tt, 27 C) rang at 34 MHz with
+  successive peaks of +7.7, -6.3, +5.2 mV (damping ratio 0.06 from the peak ratio).
+- Cause: the CMFB diode (PMOS W/L 3/1 um at 8 uA) drove the gates of twelve load units of
+  the same 3 x 1 um size: about 0.5 pF on cmfb_o against a gm of about 0.1 mS, a pole near
+  35 MHz, right at the CM crossing. Larger Ccm across the sensing resistors (4x) only
+  raised the damping to 0.11, twice the degeneration to 0.18.
+- Fix: load units of W/L 1.5/0.5 um (a quarter of the gate area; 48 uA each side as
+  before), the CMFB diode two such units at 16 uA (mirror 1:3, twice the gm), the error
+  pair's tails 16 uA each with the pair widened to 20 um so that its tails keep their
+  headroom at ss. Same step: overshoot +6.2 mV, one undershoot of -0.6 mV, no further
+  ringing at tt 27 C, ss 1.08 V 0 C and 85 C, ff 1.32 V 0 C and 85 C; the CM level sits
+  within -6 to +13 mV of vocm at those corners. The DM response moved by under
+  0.1 dB (ac bench, tt, 27 C: gain_2m_db 15.08, fc_lp_mhz 22.55).
