@@ -16,6 +16,15 @@
 *   gain_2m_db     again, 10 MHz mode (bw10 = vdd, iref 4 uA, same bit): both modes are
 *                  judged under the one name
 *   fc_lp_10m_mhz  low-pass -3 dB corner, 10 MHz mode, found as fc_lp_mhz
+*   fc_ratio_10m   design review DR-5: fc_lp_10m_mhz / fc_lp_mhz (about 0.5: the mode bank
+*                  doubles C1 and C2 through its switches at the virtual ground)
+*   dgain_inn1k_db design review DR-1: the 20 MHz mode again with inn's source resistor
+*                  doubled to 1 kohm, the gain at 2 MHz less gain_2m_db. With the OTA
+*                  holding its gates equal and the outputs' CM at vocm, the passband
+*                  gain is vd/vin = a_p - g (a_p - a_n), a = R3/R1 per side (R1 with the
+*                  source), g = a_p / (2 + a_p + a_n) the gates' share of vin: with
+*                  R1 = 3.7 + 0.5 kohm and R3 = 25 kohm, R1n = 4.7 kohm moves the gain by
+*                  -0.43 dB (-0.39 to -0.46 dB over rppd +-10 %)
 * v(sig) is the open-circuit voltage of the modelled preceding stage (lib/stage.spice),
 * so the gain includes the 500 ohm and 1 pF source. A corner with no crossing in the
 * sweep, a failed analysis, a run temperature not taken, or a track switch not at its
@@ -77,8 +86,9 @@ set trun = $&trv
 echo "run temperature: $trun C"
 
 * passes: 1 rule, cal = 0, 27 C; 2 rule, cal = 1, 27 C;
-*         3 20 MHz mode at the run's temperature; 4 10 MHz mode
-foreach pass 1 2 3 4
+*         3 20 MHz mode at the run's temperature; 4 10 MHz mode;
+*         5 20 MHz mode with inn's source resistor doubled (DR-1)
+foreach pass 1 2 3 4 5
   if $ac_fail = 1
     break
   end
@@ -105,6 +115,12 @@ foreach pass 1 2 3 4
   if $pass = 4
     alter vbw10 dc = $&vdd_v
     alter iiref dc = 4u
+    let tset = $trun
+  end
+  if $pass = 5
+    alter vbw10 dc = 0
+    alter iiref dc = 8u
+    alter rsn = 1k
     let tset = $trun
   end
   set tset = $&tset
@@ -214,11 +230,13 @@ foreach pass 1 2 3 4
   * the figures, at the run's temperature
   if $pass = 3
     echo "gain_2m_db = $&g2"
+    set g2_20m = $&g2
     if flp <= 0
       echo "ERROR: 20 MHz mode: no low-pass -3 dB crossing above 2 MHz up to 300 MHz"
       set ac_fail = 1
     else
       echo "fc_lp_mhz = $&flp_mhz"
+      set flp_20m = $&flp
     end
     if fhp <= 0
       echo "ERROR: 20 MHz mode: no high-pass -3 dB crossing below 2 MHz down to 10 kHz"
@@ -234,7 +252,14 @@ foreach pass 1 2 3 4
       set ac_fail = 1
     else
       echo "fc_lp_10m_mhz = $&flp_mhz"
+      let ratio = flp / $flp_20m
+      echo "fc_ratio_10m = $&ratio"
     end
+  end
+  if $pass = 5
+    let dg = g2 - $g2_20m
+    echo "gain_2m_inn1k_db = $&g2"
+    echo "dgain_inn1k_db = $&dg"
   end
 end
 if $ac_fail = 1

@@ -12,7 +12,7 @@
 * the last 200 ns of each run. The DC feedback runs from the outputs through R3 and R2 to
 * the OTA gates and the 43 pF input capacitors only block the inputs' DC, so the output
 * offset is set by the loop, which the transient starts from its operating point; a drift
-* would show a run that had not settled (at tt it was 0 to 0.1 uV in all 30 samples).
+* would show a run that had not settled (at tt it was under 0.01 uV in each of 30 samples).
 * A failed measure ends the run with exit status 1.
 * The bench models are those of lib/stage.spice, written out here because inn's source
 * must move: vinn replaces stage.spice's tie of rsn to vcm (500 ohm and 1 pF as there).

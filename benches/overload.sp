@@ -3,7 +3,7 @@
 * of the outputs, beyond the rails) until 2 us, then 200 mVpp, switched at a zero
 * crossing, 4 periods in. Both outputs drive the sampling front end with its clocks
 * running. The post script (post/recover.py) fits a 2 MHz sine to the held samples from
-* 3.5 us to the end (4.5 us) and prints
+* 4 us to the end (5 us) and prints
 *   recover_ns  sampling instant of the last held sample after 2 us that is more than 1 %
 *               of the 1.2 V full scale (12 mV) off that fit, less 2 us; 0 when none is
 * and fails when the fit window itself is not settled. This deck prints cal_bit, chosen
@@ -11,7 +11,7 @@
 *   tail_vds_min_ov_mv  least drain-source voltage of the input pair's tail device
 *                       during the overload (0.5 to 2 us)
 * A corner not found, a track switch gate not at its boot level or a failed measure ends
-* the run with exit status 1. Run time about 5 min at tt (one thread).
+* the run with exit status 1. Run time about 6 min at tt (one thread).
 .include ../spice/giasdc.spice
 .include lib/adcfe.spice
 .include lib/stage.spice
@@ -28,7 +28,8 @@ xclk trk rst trkb rstb vdd 0 bench_clk
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 * Track switch gate for the .ac runs, as in sfdr.sp: 1 Gohm from 1.35 vdd sets the
-* floating boot gate's DC level; raised to 1e15 ohm for the transient.
+* floating boot gate's DC level; it stays in the transient (at most 1.6 nA into a gate
+* that the switch's own devices drive).
 vgboot gboot 0 {1.35*vdd}
 rgbp xsp.xtrk.g gboot 1g
 rgbn xsn.xtrk.g gboot 1g
@@ -105,11 +106,9 @@ alter v.xclk.vtrk dc = 0
 alter v.xclk.vtrkb dc = $&vdd_v
 alter v.xclk.vrst dc = 0
 alter v.xclk.vrstb dc = $&vdd_v
-alter rgbp = 1e15
-alter rgbn = 1e15
 let cv = cal_bit * vdd_v
 alter vcal dc = $&cv
-tran 20p 4.5u
+tran 20p 5u
 let tailmin = -1
 meas tran tailmin min v(xdut.xota.tail) from=0.5u to=2u
 if tailmin < -0.9

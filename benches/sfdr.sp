@@ -30,7 +30,9 @@ xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 * Track switch gate for the .ac runs (as in stab.sp): with the clock sources held at their
 * track levels, the operating point leaves the boot capacitor without its charge and the
 * gate g floats near vdd. 1 Gohm from 1.35 vdd (vcm + 0.85 vdd, the boot level) sets its
-* DC level; it is open at the filter's frequencies. Raised to 1e15 ohm for the transient.
+* DC level; it is open at the filter's frequencies. It stays in the transient: it leaks at
+* most 1.6 nA into a gate that the switch's own devices drive (raised to 1e15 ohm, it made
+* the transient's operating point fail at 0 C and fall back to a transient op).
 vgboot gboot 0 {1.35*vdd}
 rgbp xsp.xtrk.g gboot 1g
 rgbn xsn.xtrk.g gboot 1g
@@ -107,8 +109,6 @@ alter v.xclk.vtrk dc = 0
 alter v.xclk.vtrkb dc = $&vdd_v
 alter v.xclk.vrst dc = 0
 alter v.xclk.vrstb dc = $&vdd_v
-alter rgbp = 1e15
-alter rgbn = 1e15
 let cv = cal_bit * vdd_v
 alter vcal dc = $&cv
 tran 20p 6.2u

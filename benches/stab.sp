@@ -53,15 +53,17 @@
 * near -180 deg at 1 kHz): both inputs are AC-coupled, so at low frequency the
 * MFB resistors hold the OTA's input common mode at its output common mode, and
 * through the input pair's tail this closes a second CM loop, of positive
-* feedback, that the cmfb probe leaves closed. With the CMFB open it exceeds 1
-* (dev run, tt 27 C: 34 dB at 180 deg), so T(cmfb) = A/(1 + B) turns negative;
-* the CMFB loop alone (dev run, OTA gates held by an L/C break) has 49 dB. The
-* deck accepts this sign for the CM loop (a note line says so) and still reads
-* the margin as 180 deg + phase at the crossing, the angle between T and -1. A
-* dev run checked that reading in the time domain: a 10 uA CM current step into
-* both outputs rang at 34.5 MHz, decaying to 0.67 each period (damping 0.064,
-* about 7 deg), where this deck gave 8 deg at a 33 MHz crossing (tt 27 C, 20 MHz
-* mode, cal = 0).
+* feedback, that the cmfb probe leaves closed. Its gain B exceeds 1 with the
+* CMFB open, so T(cmfb) = A/(1 + B) turns negative (A: the CMFB loop alone).
+* Dev runs (tt 27 C, 20 MHz mode, cal 0) measured B with the CMFB opened by an
+* L/C break at cmfb_i (30.6 dB at 180 deg) and A with the OTA gates held by an
+* L/C break (41.8 dB), where this deck gives 11.5 dB at -179 deg. The deck
+* accepts this sign for the CM loop (a note line says so) and still reads the
+* margin as 180 deg + phase at the crossing, the angle between T and -1. Dev
+* runs checked that reading in the time domain with a 10 uA CM current step into
+* both outputs, on two CMFB sizings: the one this deck gave 8 deg rang at 34.5
+* MHz, decaying to 0.67 each period (damping 0.064, about 7 deg); the one it
+* gave 42 deg overshot once and settled within one period.
 *
 * Bench models as in lib/stage.spice (the same element names): inp and inn each
 * through 500 ohm and 1 pF, sig and inn's source at the stiff vcm = vdd/2; vocm

@@ -12,9 +12,9 @@ xota vgp vgn outp outn vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
 xbias iref ibn ibp vdd vss giasdc_bias
 xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
 * mode bank: C1 and C2 again (corner halved, Q kept)
-xmode xp xn vgp vgn outp outn vocm bw10 vdd vss giasdc_bank c1w=37.4u c1l=37.4u c1m=1 c2w=10.9u c2l=10.9u c2m=1
-* calibration bank: about +40 % of C1 and C2 (0.84 pF, 72 fF)
-xcal xp xn vgp vgn outp outn vocm cal vdd vss giasdc_bank c1w=23.7u c1l=23.7u c1m=1 c2w=6.9u c2l=6.9u c2m=1
+xmode xp xn vgp vgn outp outn vocm bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
+* calibration bank: about +40 % of C1 and C2 (0.81 pF, 68 fF)
+xcal xp xn vgp vgn outp outn vocm cal vdd vss giasdc_bank c1w=23.2u c1l=23.2u c1m=1 c2w=6.75u c2l=6.75u c2m=1
 * estimated wire loads (the kit's cparasitic follows the corner): the outputs run to the
 * ADC and across the MIM array, the filter nodes across the banks, the rest are local
 xwop outp vss cparasitic c=30f

@@ -11,7 +11,7 @@ T_OV = 2e-6
 F = 2e6
 
 
-def held_wave(pert, t_end=4.5e-6, bumps=(), dt=0.25e-9):
+def held_wave(pert, t_end=5e-6, bumps=(), dt=0.25e-9):
     """Dense t, vcs_diff: held samples of a 2 MHz tone, 1.0 V amplitude until
     T_OV and 0.57 V after, plus pert(ts) on the held value (ts = sampling
     instant k*T + 6.25 ns) and bumps {sample index: volts}. Track carries the
@@ -98,14 +98,15 @@ def test_band_is_one_percent_of_full_scale(tmp_path):
 
 
 def test_not_recovered_fails(tmp_path):
-    # still 15 mV off when the fit window opens (about +-5.5 mV of residual
-    # in the window after the fit)
+    # still 13.5 mV off when the fit window opens (4.5 mV of residual in the
+    # window after the fit)
     p = tmp_path / "overload.dat"
-    write(p, *held_wave(decay(0.1, 790e-9)))
+    write(p, *held_wave(decay(0.1, 1e-6)))
     rc, v, err = run(p)
     assert rc != 0 and not v and err
-    # a slow drift that the fit's DC term absorbs (about +-9 mV of residual in
-    # the window): the window is not settled to a quarter of the band
+    # a slow drift that the fit's DC term absorbs (7 mV of residual in the
+    # window, all samples before it out of band): not settled to a quarter
+    # of the band
     write(p, *held_wave(decay(0.1, 2e-6)))
     rc, v, err = run(p)
     assert rc != 0 and not v and err
@@ -129,7 +130,7 @@ def test_garbled_line(tmp_path):
 def test_run_too_short(tmp_path):
     # ends 150 ns into the fit window: 6 samples
     p = tmp_path / "overload.dat"
-    write(p, *held_wave(none, t_end=3.65e-6))
+    write(p, *held_wave(none, t_end=4.15e-6))
     rc, v, err = run(p)
     assert rc != 0 and not v and err
 

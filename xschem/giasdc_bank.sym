@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname c1w=@c1w c1l=@c1l c1m=@c1m c2w=@c2w c2l=@c2l c2m=@c2m"
-template="name=x1 c1w=37.4u c1l=37.4u c1m=1 c2w=10.9u c2l=10.9u c2m=1"
+template="name=x1 c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1"
 }
 V {}
 S {}

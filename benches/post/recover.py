@@ -60,7 +60,7 @@ def main():
                     default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "overload.dat"))
     ap.add_argument("--freq", type=float, default=2e6, help="input frequency, Hz")
     ap.add_argument("--overload-end", type=float, default=2e-6, help="end of the overload, s")
-    ap.add_argument("--fit-start", type=float, default=3.5e-6, help="start of the fit window, s")
+    ap.add_argument("--fit-start", type=float, default=4e-6, help="start of the fit window, s")
     ap.add_argument("--tol-pct", type=float, default=1.0, help="band, % of full scale")
     ap.add_argument("--period", type=float, default=25e-9, help="sample period, s")
     ap.add_argument("--read", type=float, default=14.275e-9, help="mid-hold read time in period, s")

@@ -78,11 +78,8 @@ def read_columns(path):
     return t, p, n, c
 
 
-def settle_time(t, outp, outn, vocm, ramp_end, period, phase, band, min_hold):
-    """Settling time in s after ramp_end, or None when the outputs don't stay in the band."""
-    if t[-1] < ramp_end + min_hold:
-        raise Garbled("the run ends at %g s, before ramp end + min-hold = %g s"
-                      % (t[-1], ramp_end + min_hold))
+def reads(t, outp, outn, vocm, ramp_end, period, phase):
+    """Read times t_k >= ramp_end and the error e_k = max(|outp - vocm|, |outn - vocm|) there."""
     k0 = math.ceil((ramp_end - phase) / period - 1e-9)
     k1 = math.floor((t[-1] - phase) / period + 1e-9)
     tk = np.arange(k0, k1 + 1) * period + phase
@@ -91,6 +88,15 @@ def settle_time(t, outp, outn, vocm, ramp_end, period, phase, band, min_hold):
         raise Garbled("fewer than 2 reads after the ramp's end")
     c = np.interp(tk, t, vocm)
     e = np.maximum(np.abs(np.interp(tk, t, outp) - c), np.abs(np.interp(tk, t, outn) - c))
+    return tk, e
+
+
+def settle_time(t, outp, outn, vocm, ramp_end, period, phase, band, min_hold):
+    """Settling time in s after ramp_end, or None when the outputs don't stay in the band."""
+    if t[-1] < ramp_end + min_hold:
+        raise Garbled("the run ends at %g s, before ramp end + min-hold = %g s"
+                      % (t[-1], ramp_end + min_hold))
+    tk, e = reads(t, outp, outn, vocm, ramp_end, period, phase)
     out = np.nonzero(e > band)[0]
     if len(out) == 0:
         j = 0
@@ -134,9 +140,14 @@ def main(argv=None):
             sys.stderr.write("error: %s: %s\n" % (name, err))
             return 1
         if ts is None:
+            tk, e = reads(t, p, n, c, args.ramp_end, args.period, args.phase)
+            last_out = tk[np.nonzero(e > args.band)[0][-1]]
             print("%s = failed" % name)
-            sys.stderr.write("error: %s: outputs not within %g V of vocm at the end of %s "
-                             "(or for less than %g s)\n" % (name, args.band, path, args.min_hold))
+            sys.stderr.write("error: %s: outputs not within %g V of vocm for %g s before the end of "
+                             "%s (last read outside the band at %.3f us; at the last read, %.3f us, "
+                             "the worst output is %.1f mV from vocm)\n"
+                             % (name, args.band, args.min_hold, path, last_out * 1e6, tk[-1] * 1e6,
+                                e[-1] * 1e3))
             status = 1
         else:
             print("%s = %.4f" % (name, ts * 1e6))

@@ -76,3 +76,18 @@ network, not a bench of the project.
   ringing at tt 27 C, ss 1.08 V 0 C and 85 C, ff 1.32 V 0 C and 85 C; the CM level sits
   within -6 to +13 mV of vocm at those corners. The DM response moved by under
   0.1 dB (ac bench, tt, 27 C: gain_2m_db 15.08, fc_lp_mhz 22.55).
+
+## 7. High-pass corner below 400 kHz at ss, 2 MHz gain and fc off centre
+
+- Seen (ac bench, schematic, after note 6): with Cc = 76 pF the high-pass corner was
+  389 to 396 kHz at ss (the project row fc_hp asks 400 to 650 kHz), 465 kHz at tt and
+  548 to 556 kHz at ff. The 2 MHz gain was 15.08 dB at tt and 14.79 dB at ff, 85 C,
+  1.08 V (row 14.5 to 16.5 dB); with R3 raised, fc at ss, 85 C fell to 16.84 MHz (row 16
+  to 25 MHz) with extraction still to lower it.
+- Cause: the corner read 3 dB below the 2 MHz gain, not below the passband peak, lands
+  about 7 % under 1/(2 pi R1 Cc); the loop's finite gain and the 2 MHz point cost about
+  0.5 dB against R3/R1 = 6.
+- Fix: Cc 11 units (70 pF): fc_hp 422 / 497 / 598 kHz at ss / tt / ff; R3 26 kohm;
+  C1, C2 and both banks 4 % smaller (C1 2.0 pF, C2 172 fF). ac bench, schematic, all
+  three corners with the rows' `at` points: gain_2m_db 15.12 to 15.65 dB, fc_lp_mhz
+  17.34 (ss 85 C) to 22.93 MHz (tt 0 C).
