@@ -7,15 +7,23 @@
 *   low     as normal, but outp and outn are held at ground through the ramp by two
 *           kit NMOS (400/0.13 um, one per output, gates at vdd from t = 0) that are
 *           released at the ramp's end (gates fall from 1 us to 1.01 us); with the
-*           OTA's output stage pulling up against them they hold the outputs within
-*           about 20 mV of ground once the supply is up. In the other runs the two
+*           OTA's output stage pulling up against them they held the outputs at
+*           12 mV at the ramp's end (dev run, tt 27 C). In the other runs the two
 *           devices are minimum size (0.15/0.13 um) with their gates at 0 V, so they
-*           load the outputs by well under 1 fF.
+*           load each output by about 1 fF at most (estimated from the size, not
+*           simulated).
+* The 10 MHz mode is not run.
 * The post script benches/post/settle.py prints, for each run, the time from the end
 * of the ramp until both outp and outn stay within 20 mV of vocm to the end of the
-* run: settle_us (normal), settle_gnd_us, settle_low_us. A run whose outputs are
-* outside the band at its end (a latch, or not settled in 11 us) prints no number
-* for that run and the script exits non-zero.
+* run: settle_us (normal), settle_gnd_us, settle_low_us. It reads the outputs where
+* the ADC takes them, at the end of each track phase (k*25 ns + 6 ns), clear of the
+* sampling switches' kicks (up to 60 mV for under 0.5 ns at each track edge), so the
+* figure's resolution is 25 ns. A run whose outputs are outside the band at its end,
+* or inside it for less than the last 1 us (a latch, or no settling by about 10 us
+* after the ramp), prints "NAME = failed" and the script exits 1, which fails the
+* bench and its row.
+* Time step: at most 1 ns (tran 1n); in a dev run (tt 27 C, 4 us) the end-of-track
+* reads agreed with a 100 ps run within 0.1 mV.
 *
 * Bench models as in lib/stage.spice, with every source ramped: vdd, the stiff
 * vcm = vdd/2 and iref are PWL ramps from 0 at t = 0 to their final value at 1 us

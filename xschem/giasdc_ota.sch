@@ -140,25 +140,59 @@ C {devices/lab_pin.sym} 140 330 0 1 {name=l83 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 100 300 2 0 {name=l84 sig_type=std_logic lab=dd}
 C {devices/lab_pin.sym} 140 270 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 140 300 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 300 0 0 {name=MSP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 560 330 0 1 {name=l87 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 520 300 2 0 {name=l88 sig_type=std_logic lab=ibp}
-C {devices/lab_pin.sym} 560 270 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 560 300 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {start-up: 2 uA pull-up on st; st falls once the output CM (vcms) passes an NMOS threshold} 600 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=MSA l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 270 0 1 {name=l91 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 940 300 2 0 {name=l92 sig_type=std_logic lab=vcms}
-C {devices/lab_pin.sym} 980 330 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 300 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 500 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -280 470 0 1 {name=l95 sig_type=std_logic lab=o1n}
-C {devices/lab_pin.sym} -320 500 2 0 {name=l96 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} -280 530 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -280 500 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {while st is high, weak long pull-downs turn the second stage on (outputs at 0 V would hold the pair off)} -240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 500 0 0 {name=MS2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 140 470 0 1 {name=l99 sig_type=std_logic lab=o1p}
-C {devices/lab_pin.sym} 100 500 2 0 {name=l100 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 140 530 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 140 500 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MSP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 530 0 1 {name=l201 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} -320 500 2 0 {name=l202 sig_type=std_logic lab=ibp}
+C {devices/lab_pin.sym} -280 470 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -280 500 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {start-up: about 0.5 uA pull-up on st (L 4 um: 1/16 of the ibp diode)} -240 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 500 0 0 {name=MSK l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 140 470 0 1 {name=l205 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 100 500 2 0 {name=l206 sig_type=std_logic lab=ibn}
+C {devices/lab_pin.sym} 140 530 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 500 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {about 2 uA sink (1/4 of the ibn unit) for the follower} 180 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 500 0 0 {name=MSF l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 560 470 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 500 2 0 {name=l210 sig_type=std_logic lab=vocm}
+C {devices/lab_pin.sym} 560 530 0 1 {name=l211 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 560 500 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {follower: s1 = vocm - VGS, the reference that tracks vocm over corners} 600 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 500 0 0 {name=MSA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 470 0 1 {name=l213 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 940 500 2 0 {name=l214 sig_type=std_logic lab=vcms}
+C {devices/lab_pin.sym} 980 530 0 1 {name=l215 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 980 500 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {2x the follower: sinks the pull-up once vcms > vocm - about 60 mV (weak inversion, 1.8 n Ut); st high below} 1020 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=MI1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 670 0 1 {name=l217 sig_type=std_logic lab=stb}
+C {devices/lab_pin.sym} -320 700 2 0 {name=l218 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} -280 730 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 700 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 700 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 140 730 0 1 {name=l221 sig_type=std_logic lab=stb}
+C {devices/lab_pin.sym} 100 700 2 0 {name=l222 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 140 670 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 140 700 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 700 0 0 {name=MI2N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 560 670 0 1 {name=l225 sig_type=std_logic lab=st2}
+C {devices/lab_pin.sym} 520 700 2 0 {name=l226 sig_type=std_logic lab=stb}
+C {devices/lab_pin.sym} 560 730 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 700 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 700 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 730 0 1 {name=l229 sig_type=std_logic lab=st2}
+C {devices/lab_pin.sym} 940 700 2 0 {name=l230 sig_type=std_logic lab=stb}
+C {devices/lab_pin.sym} 980 670 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 700 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {two inverters: st2 at full rails, so the pull-downs are off in operation at every corner (st low sits at s1, up to 0.4 V)} -240 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 900 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 870 0 1 {name=l233 sig_type=std_logic lab=o1n}
+C {devices/lab_pin.sym} -320 900 2 0 {name=l234 sig_type=std_logic lab=st2}
+C {devices/lab_pin.sym} -280 930 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 900 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 900 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 140 870 0 1 {name=l237 sig_type=std_logic lab=o1p}
+C {devices/lab_pin.sym} 100 900 2 0 {name=l238 sig_type=std_logic lab=st2}
+C {devices/lab_pin.sym} 140 930 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 900 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {while st2 is high the pull-downs turn the second stage on: outputs (and through R3 the OTA gates) rise until the output CM nears vocm} -240 940 0 0 0.15 0.15 {}

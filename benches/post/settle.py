@@ -13,8 +13,9 @@ phase (tens of mV for a fraction of a ns), so they are read where the ADC reads
 them: at the end of each track phase, t_k = k*period + phase, by linear
 interpolation, for t_k >= ramp end. e_k = max(|outp - vocm|, |outn - vocm|).
 The settling time is t_j - ramp end, where t_j is the first read after the last
-one with e_k > band (0 when no read after the ramp's end is outside the band);
-its resolution is one period.
+one with e_k > band, or the first read of all when none is outside the band
+(then the figure is phase past the ramp's end, 6 ns as the bench runs it); its
+resolution is one period.
 
 Printed per file: "NAME = settling time in us". A file whose outputs are
 outside the band at its last read, or inside it for less than --min-hold before

@@ -91,3 +91,26 @@ network, not a bench of the project.
   C1, C2 and both banks 4 % smaller (C1 2.0 pF, C2 172 fF). ac bench, schematic, all
   three corners with the rows' `at` points: gain_2m_db 15.12 to 15.65 dB, fc_lp_mhz
   17.34 (ss 85 C) to 22.93 MHz (tt 0 C).
+
+## 8. With the inputs at ground the outputs hung at 0.36 V at ss, 1.08 V, 0 C
+
+- Seen (startup bench, schematic, ss 0 C and 85 C, both input sources held at 0 V): the
+  outputs stayed 145 to 157 mV under vocm to the end of the 12 us run; at tt the same
+  case settled. Internal nodes of the ss 0 C run: outputs 0.36 V, OTA gates 0.1 to
+  0.3 V, input pair tail 0 to 36 mV (the pair off), st high.
+- Cause: the start-up NMOS that released st had its source at vss, so it released at
+  its own threshold (vcms about 0.36 V at ss, 0 C), not near vocm (0.54 V). With the
+  inputs at ground the OTA gates reach their DC level only through R3 as the 70 pF
+  input capacitors charge, so they followed the outputs to about 0.38 V, where the
+  pair is still starved at ss, 0 C; the degenerated CMFB steers only a few uA and could
+  not take over. A second equilibrium, held by the start-up circuit itself.
+- Fix: the release compares vcms with vocm: a follower from vocm (0.5/1 um at about
+  2 uA) sets s1 = vocm - VGS, and the release NMOS (twice the follower's width) from
+  vcms to s1 sinks st's 0.5 uA pull-up once vcms is within about 60 mV of vocm; two
+  inverters bring st to full rails (st2), so the pull-downs (2/1 um, stronger than
+  before) are fully off in operation. A first try with the release device 8x the
+  follower (threshold about vocm - 110 mV) settled only to 0.519 V by 12 us; 4x to
+  0.526 V; 2x (kept) stood within 20 mV of vocm from about 6 us (ss, 0 C, inputs at 0 V,
+  dev runs of the startup deck with internal nodes saved). st2 stays at 0 V in
+  operation at tt 27 C, ss 1.08 V 0/85 C and ff 1.32 V 0/85 C (CM step run of note 6,
+  which also still shows no ringing).
