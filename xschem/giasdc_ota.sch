@@ -93,14 +93,14 @@ C {devices/lab_pin.sym} 540 -270 1 0 {name=l52 sig_type=std_logic lab=von}
 C {sg13g2_pr/rppd.sym} 960 -300 0 0 {name=RCP w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 -330 3 0 {name=l53 sig_type=std_logic lab=vop}
 C {devices/lab_pin.sym} 960 -270 1 0 {name=l54 sig_type=std_logic lab=vcms}
-T {CMFB sensing: 2 x 39 kohm rppd (light load beside R3) with 0.1 pF across each (a zero for the CM loop)} 1020 -260 0 0 0.15 0.15 {}
+T {CMFB sensing: 2 x 39 kohm rppd (light load beside R3) with 0.22 pF across each (a zero for the CM loop; 12 x 12 um against the 20 um2 error-pair gate)} 1020 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RCN w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 -130 3 0 {name=l55 sig_type=std_logic lab=von}
 C {devices/lab_pin.sym} -300 -70 1 0 {name=l56 sig_type=std_logic lab=vcms}
-C {sg13g2_pr/cap_cmim.sym} 120 -100 0 0 {name=CCMP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -100 0 0 {name=CCMP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -130 3 0 {name=l57 sig_type=std_logic lab=vop}
 C {devices/lab_pin.sym} 120 -70 1 0 {name=l58 sig_type=std_logic lab=vcms}
-C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=CCMN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=CCMN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -130 3 0 {name=l59 sig_type=std_logic lab=von}
 C {devices/lab_pin.sym} 540 -70 1 0 {name=l60 sig_type=std_logic lab=vcms}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 0 {name=M13A l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -114,10 +114,10 @@ C {devices/lab_pin.sym} -280 70 0 1 {name=l65 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} -320 100 2 0 {name=l66 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} -280 130 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 100 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=RDG w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=RDG w=1u l=225u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 70 3 0 {name=l69 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 120 130 1 0 {name=l70 sig_type=std_logic lab=sb}
-T {degeneration 39 kohm between the pair's sources: CM unity gain kept below the second pole} 180 140 0 0 0.15 0.15 {}
+T {degeneration 58 kohm between the pair's sources: CM unity gain about 35 MHz, pm_cm about 49 deg at tt (39 kohm gave 42 deg, 78 kohm 52 deg but 24 mV CM error at ff 85 C)} 180 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=M11 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 70 0 1 {name=l71 sig_type=std_logic lab=cmfb_o}
 C {devices/lab_pin.sym} 520 100 2 0 {name=l72 sig_type=std_logic lab=vcms}

@@ -114,3 +114,25 @@ network, not a bench of the project.
   dev runs of the startup deck with internal nodes saved). st2 stays at 0 V in
   operation at tt 27 C, ss 1.08 V 0/85 C and ff 1.32 V 0/85 C (CM step run of note 6,
   which also still shows no ringing).
+
+## 9. CM phase margin 42 deg after note 6; the CM probe reads a second loop
+
+- Seen (stab bench, schematic, tt 0 C and 85 C, both modes, worse of cal 0 and 1):
+  pm_cm_deg 42.0 to 44.5 deg against the row's 45 deg, ugf_cm_mhz 28 to 38 MHz. The CM
+  loop gain at 1 kHz probed at cmfb_o/cmfb_i reads 11 to 14 dB at -179 deg, not the
+  CMFB's designed gain.
+- Cause of the reading (dev runs of the stab deck, tt 27 C): with both inputs AC-coupled
+  the MFB resistors tie the OTA's input CM to its output CM at low frequency, and that
+  closes a second, positive CM loop through the input pair's tail (its output
+  conductance about 48 uS): 30.6 dB at 180 deg alone, against 41.8 dB for the CMFB loop
+  with the OTA gates held; the probe reads their combination. The deck takes the
+  margin as the angle between T and -1 at each crossing.
+- Cause of the margin: the CM loop has feedback factor 1 through the sensing resistors,
+  so its crossing sits near the output and sensing poles. Ccm 4x (12 x 12 um) added
+  1.5 deg (45.7 deg); twice the degeneration (78 kohm) gave 52.3 deg but moved the
+  output CM to 24 mV above vocm at ff, 1.32 V, 85 C (the startup row's band is 20 mV).
+- Fix adopted: Ccm 12 x 12 um and degeneration 58 kohm: stab at tt 49.4 deg (least over
+  0 / 85 C, both modes, both cal), CM step run: output CM 8.6 mV under vocm at ss 0 C
+  and 18.6 mV over at ff 85 C. Still to try if a corner misses: a higher tail output
+  resistance (a longer tail, with its mirror reference lengthened alike), which shrinks
+  the second loop and the corner spread of the CM level together.
