@@ -36,6 +36,14 @@ xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 vgboot gboot 0 {1.35*vdd}
 rgbp xsp.xtrk.g gboot 1g
 rgbn xsn.xtrk.g gboot 1g
+* For the rule's .ac runs only: 1 Mohm to the switch input plus 0.85 vdd (a VCVS that
+* follows the input, as in the ac bench); 1 Gohm alone left ct under vdd at ff 1.32 V in
+* the sign-off run. .control raises these two to 1e12 ohm before the transient.
+vgbofs gbofs 0 {0.85*vdd}
+egbp gbp gbofs outp 0 1
+egbn gbn gbofs outn 0 1
+rgbp2 xsp.xtrk.g gbp 1meg
+rgbn2 xsn.xtrk.g gbn 1meg
 * the run's own temperature, read back in .control
 btemp tsense 0 v=temper
 .option method=gear reltol=1e-4
@@ -111,6 +119,8 @@ alter v.xclk.vrst dc = 0
 alter v.xclk.vrstb dc = $&vdd_v
 let cv = cal_bit * vdd_v
 alter vcal dc = $&cv
+alter rgbp2 = 1e12
+alter rgbn2 = 1e12
 tran 20p 6.2u
 let tailmin = -1
 meas tran tailmin min v(xdut.xota.tail) from=3u to=6.2u

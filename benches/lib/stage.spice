@@ -15,3 +15,8 @@ iiref vdd iref {iref}
 rref vdd iref 20meg
 cref vdd iref 0.5p
 xdut inp inn outp outn vocm iref bw10 cal vdd 0 giasdc
+* Operating point: the OTA's start-up detector (st, stb, st2) is a two-state node; at ss,
+* 0 C the op found no solution without a hint (sfdr run of the sign-off run), so the
+* state of operation is given as a nodeset (start-up released). The start-up itself is
+* shown by the startup bench, which starts from 0 V everywhere.
+.nodeset v(xdut.xota.st)=0 v(xdut.xota.stb)={vdd} v(xdut.xota.st2)=0

@@ -136,3 +136,20 @@ network, not a bench of the project.
   and 18.6 mV over at ff 85 C. Still to try if a corner misses: a higher tail output
   resistance (a longer tail, with its mirror reference lengthened alike), which shrinks
   the second loop and the corner spread of the CM level together.
+
+## 10. Bench faults found by the first whole sign-off run
+
+- Seen (`signoff run signoff/giasdc.toml`, schematic, after note 9): sfdr gave no value
+  at ss 0 C and overload none at ss (operating point: gmin and source stepping failed,
+  then the transient op failed); sfdr and overload at ff and stab at ff 85 C stopped on
+  their own check that the held-on track switch of the ADC model is at its boot level
+  (ct 1.26 V and 1.58 V).
+- Cause: the operating point did not find the start-up detector's state (st, stb, st2,
+  a two-state node) at ss, 0 C; the track switch's gate, tied to a fixed 1.35 vdd
+  through 1 Gohm (10 Mohm in stab), lost its level to leakage at ff.
+- Fix: a nodeset for the detector's operating state in the shared bench models
+  (benches/lib/stage.spice; the startup bench starts from 0 V and needs none), and the
+  ac bench's tie of the gate (1 Mohm to the switch input plus 0.85 vdd) in stab and, for
+  the calibration rule's .ac runs only, in sfdr and overload. Reruns (`signoff sim`,
+  schematic): sfdr 49.18 to 51.78 dBc at ss, 57.26 to 57.74 at ff; overload_recover
+  781 ns at ss, 656 ns at ff; pm_cm 46.8 to 49.2 deg at ff, 51.6 to 54.2 at ss.
