@@ -27,7 +27,7 @@ vcal cal 0 0
 xclk trk rst trkb rstb vdd 0 bench_clk
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
-* Track switch gate for the .ac runs, as in sfdr.sp: 1 Gohm from 1.35 vdd sets the
+* Track switch gate, as in sfdr.sp: 1 Gohm from 1.35 vdd sets the
 * floating boot gate's DC level; it stays in the transient (at most 1.6 nA into a gate
 * that the switch's own devices drive).
 vgboot gboot 0 {1.35*vdd}

@@ -27,7 +27,7 @@ vcal cal 0 0
 xclk trk rst trkb rstb vdd 0 bench_clk
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
-* Track switch gate for the .ac runs (as in stab.sp): with the clock sources held at their
+* Track switch gate: with the clock sources held at their
 * track levels, the operating point leaves the boot capacitor without its charge and the
 * gate g floats near vdd. 1 Gohm from 1.35 vdd (vcm + 0.85 vdd, the boot level) sets its
 * DC level; it is open at the filter's frequencies. It stays in the transient: it leaks at

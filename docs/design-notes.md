@@ -4,6 +4,9 @@ Each design failure met on the way, with its cause and its fix. Figures name the
 made them; "dev run" means a plain ngspice deck run by hand during design on the
 schematic at tt (1.2 V, 27 C) with ideal resistors and capacitors standing in for the MFB
 network, not a bench of the project.
+All figures here come from the schematic (xschem leaf cells, estimated wire loads); no
+layout exists yet. Bench figures name the bench and corner of the `signoff sim` or
+`signoff run` that printed them.
 
 ## 1. First OTA latched with both outputs at 0 V (start-up)
 
