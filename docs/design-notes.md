@@ -1,9 +1,10 @@
 # Design notes
 
 Each design failure met on the way, with its cause and its fix. Figures name the run that
-made them; "dev run" means a plain ngspice deck run by hand during design on the
-schematic at tt (1.2 V, 27 C) with ideal resistors and capacitors standing in for the MFB
-network, not a bench of the project.
+made them; "dev run" means a plain ngspice deck run by hand during design, not a bench of
+the project: in notes 1 to 4 on the OTA schematic at tt (1.2 V, 27 C) with ideal resistors
+and capacitors standing in for the MFB network, from note 6 on with the project's own
+netlists and kit models at the corner named.
 All figures here come from the schematic (xschem leaf cells, estimated wire loads); no
 layout exists yet. Bench figures name the bench and corner of the `signoff sim` or
 `signoff run` that printed them.
