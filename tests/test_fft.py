@@ -1,11 +1,11 @@
 """Tests of benches/post/fft.py on synthetic track-and-hold waveforms."""
-import os
-import subprocess
-import sys
-
 import numpy as np
+import pytest
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "post", "fft.py")
+from helpers import script, spoiled, write_columns as write
+from helpers import run as run_script
+
+SCRIPT = script("fft.py")
 T = 25e-9
 N = 128
 
@@ -34,43 +34,23 @@ def held_wave(k0, hd2_db, hd3_db, n=140, dt=0.1e-9, spur=None):
     return t, v
 
 
-def write(path, t, v):
-    np.savetxt(path, np.column_stack([t, v]), fmt="%.10e")
-
-
 def run(path, *args):
-    r = subprocess.run([sys.executable, SCRIPT, str(path), *map(str, args)],
-                       capture_output=True, text=True)
-    vals = dict(line.split(" = ") for line in r.stdout.splitlines())
-    return r.returncode, {k: float(v) for k, v in vals.items()}, r.stderr
+    return run_script(SCRIPT, path, *args)
 
 
-def test_hd2_worst(tmp_path):
-    p = tmp_path / "sfdr.dat"
-    write(p, *held_wave(19, -60, -72))
-    rc, v, _ = run(p, "--start", 100e-9)
-    assert rc == 0
-    assert abs(v["hd2_dbc"] + 60) < 0.05 and abs(v["hd3_dbc"] + 72) < 0.05
-    assert abs(v["sfdr_dbc"] - 60) < 0.05
-
-
-def test_hd3_worst(tmp_path):
-    p = tmp_path / "sfdr.dat"
-    write(p, *held_wave(19, -75, -58))
-    rc, v, _ = run(p, "--start", 100e-9)
-    assert rc == 0
-    assert abs(v["hd2_dbc"] + 75) < 0.05 and abs(v["hd3_dbc"] + 58) < 0.05
-    assert abs(v["sfdr_dbc"] - 58) < 0.05
-
-
-def test_aliased_harmonics(tmp_path):
+@pytest.mark.parametrize("k0,hd2,hd3,args", [
+    (19, -60, -72, ("--start", 100e-9)),   # HD2 worst
+    (19, -75, -58, ("--start", 100e-9)),   # HD3 worst
     # bin 45: HD2 at 90 -> folds to 38, HD3 at 135 -> aliases to 7
+    (45, -66, -61, ("--freq", 45 / (N * T))),
+])
+def test_harmonics_and_sfdr(tmp_path, k0, hd2, hd3, args):
     p = tmp_path / "sfdr.dat"
-    write(p, *held_wave(45, -66, -61))
-    rc, v, _ = run(p, "--freq", 45 / (N * T))
+    write(p, *held_wave(k0, hd2, hd3))
+    rc, v, _ = run(p, *args)
     assert rc == 0
-    assert abs(v["hd2_dbc"] + 66) < 0.05 and abs(v["hd3_dbc"] + 61) < 0.05
-    assert abs(v["sfdr_dbc"] - 61) < 0.05
+    assert abs(v["hd2_dbc"] - hd2) < 0.05 and abs(v["hd3_dbc"] - hd3) < 0.05
+    assert abs(v["sfdr_dbc"] + max(hd2, hd3)) < 0.05
 
 
 def test_sfdr_takes_non_harmonic_spur(tmp_path):
@@ -89,21 +69,6 @@ def test_read_instant_matters(tmp_path):
     assert rc != 0 and not v and err
 
 
-def test_missing_file(tmp_path):
-    rc, v, err = run(tmp_path / "none.dat")
-    assert rc != 0 and not v and err
-
-
-def test_garbled_line(tmp_path):
-    p = tmp_path / "sfdr.dat"
-    write(p, *held_wave(19, -60, -72))
-    lines = p.read_text().splitlines()
-    lines[1000] = "1.0e-7 0.5 garbage"
-    p.write_text("\n".join(lines) + "\n")
-    rc, v, err = run(p)
-    assert rc != 0 and not v and err
-
-
 def test_too_few_samples(tmp_path):
     p = tmp_path / "sfdr.dat"
     write(p, *held_wave(19, -60, -72, n=100))
@@ -111,10 +76,9 @@ def test_too_few_samples(tmp_path):
     assert rc != 0 and not v and err
 
 
-def test_nan(tmp_path):
+def test_bad_files_fail(tmp_path):
     p = tmp_path / "sfdr.dat"
-    t, v = held_wave(19, -60, -72)
-    v[2000] = np.nan
-    write(p, t, v)
-    rc, vals, err = run(p)
-    assert rc != 0 and not vals and err
+    write(p, *held_wave(19, -60, -72))
+    for bad in spoiled(p):
+        rc, v, err = run(bad)
+        assert rc != 0 and not v and err, bad

@@ -1,11 +1,10 @@
 """Tests of benches/post/recover.py on synthetic track-and-hold waveforms."""
-import os
-import subprocess
-import sys
-
 import numpy as np
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "post", "recover.py")
+from helpers import script, spoiled, write_columns as write
+from helpers import run as run_script
+
+SCRIPT = script("recover.py")
 T = 25e-9
 T_OV = 2e-6
 F = 2e6
@@ -37,15 +36,8 @@ def none(x):
     return 0.0 * x
 
 
-def write(path, t, v):
-    np.savetxt(path, np.column_stack([t, v]), fmt="%.10e")
-
-
 def run(path, *args):
-    r = subprocess.run([sys.executable, SCRIPT, str(path), *map(str, args)],
-                       capture_output=True, text=True)
-    vals = dict(line.split(" = ") for line in r.stdout.splitlines())
-    return r.returncode, {k: float(v) for k, v in vals.items()}, r.stderr
+    return run_script(SCRIPT, path, *args)
 
 
 def test_exponential_recovery(tmp_path):
@@ -112,21 +104,6 @@ def test_not_recovered_fails(tmp_path):
     assert rc != 0 and not v and err
 
 
-def test_missing_file(tmp_path):
-    rc, v, err = run(tmp_path / "none.dat")
-    assert rc != 0 and not v and err
-
-
-def test_garbled_line(tmp_path):
-    p = tmp_path / "overload.dat"
-    write(p, *held_wave(none))
-    lines = p.read_text().splitlines()
-    lines[1000] = "2.5e-7 0.5 garbage"
-    p.write_text("\n".join(lines) + "\n")
-    rc, v, err = run(p)
-    assert rc != 0 and not v and err
-
-
 def test_run_too_short(tmp_path):
     # ends 150 ns into the fit window: 6 samples
     p = tmp_path / "overload.dat"
@@ -135,10 +112,9 @@ def test_run_too_short(tmp_path):
     assert rc != 0 and not v and err
 
 
-def test_nan(tmp_path):
+def test_bad_files_fail(tmp_path):
     p = tmp_path / "overload.dat"
-    t, v = held_wave(none)
-    v[5000] = np.nan
-    write(p, t, v)
-    rc, vals, err = run(p)
-    assert rc != 0 and not vals and err
+    write(p, *held_wave(none))
+    for bad in spoiled(p):
+        rc, v, err = run(bad)
+        assert rc != 0 and not v and err, bad

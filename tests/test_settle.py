@@ -1,12 +1,11 @@
 """Tests of benches/post/settle.py on synthetic start-up waveforms with known settling times."""
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "post", "settle.py")
+from helpers import script, write_columns
+from helpers import run as run_script
+
+SCRIPT = script("settle.py")
 T = 25e-9          # ADC period
 RAMP = 1e-6        # end of the supply ramp
 VOCM = 0.6
@@ -35,22 +34,12 @@ def expected(tau, start, band=0.02):
 
 
 def write(path, t, p, n, c, single=False, header=False):
-    with open(path, "w") as f:
-        if header:
-            f.write("time v(outp) v(outn) v(vocm)\n")
-        for row in zip(t, p, n, c):
-            tt, a, b, d = row
-            cols = (tt, a, b, d) if single else (tt, a, tt, b, tt, d)
-            f.write(" ".join("%.10e" % x for x in cols) + "\n")
+    cols = (t, p, n, c) if single else (t, p, t, n, t, c)
+    write_columns(path, *cols, header="time v(outp) v(outn) v(vocm)" if header else None)
 
 
 def run(*args):
-    r = subprocess.run([sys.executable, SCRIPT, *map(str, args)], capture_output=True, text=True)
-    vals = {}
-    for line in r.stdout.splitlines():
-        k, v = line.split(" = ")
-        vals[k] = v if v == "failed" else float(v)
-    return r.returncode, vals, r.stderr
+    return run_script(SCRIPT, *args)
 
 
 def test_known_settling_time(tmp_path):

@@ -1,11 +1,10 @@
 """Tests of benches/post/sinefit.py on synthetic track-and-hold waveforms."""
-import os
-import subprocess
-import sys
-
 import numpy as np
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "post", "sinefit.py")
+from helpers import script, spoiled, write_columns
+from helpers import run as run_script
+
+SCRIPT = script("sinefit.py")
 T = 25e-9
 F = 2e6
 
@@ -32,18 +31,11 @@ def held_wave(n=100, amp=0.6, offset=0.01, err=0.0, droop=0.05, dt=0.05e-9):
 
 
 def write(path, cols, header=None):
-    with open(path, "w") as f:
-        if header:
-            f.write(header + "\n")
-        for row in zip(*cols):
-            f.write(" ".join("%.8e" % x for x in row) + "\n")
+    write_columns(path, *cols, header=header)
 
 
 def run(*args):
-    r = subprocess.run([sys.executable, SCRIPT, *map(str, args)],
-                       capture_output=True, text=True)
-    vals = dict(line.split(" = ") for line in r.stdout.splitlines())
-    return r.returncode, {k: float(v) for k, v in vals.items()}, r.stderr
+    return run_script(SCRIPT, *args)
 
 
 def test_vpp_and_track_error(tmp_path):
@@ -104,34 +96,18 @@ def test_start_skips_bad_samples(tmp_path):
     assert abs(run(p)[1]["vout_diff_vpp"] - 1.2) > 0.1
 
 
-def test_missing_file(tmp_path):
-    rc, v, err = run(tmp_path / "none.dat")
-    assert rc != 0 and not v and err
-
-
-def test_garbled_line(tmp_path):
-    t, vcs, vout = held_wave()
-    p = tmp_path / "func.dat"
-    write(p, [t, vcs, t, vout])
-    lines = p.read_text().splitlines()
-    lines[500] = lines[500][:20] + " x3.2"
-    p.write_text("\n".join(lines) + "\n")
-    rc, v, err = run(p)
-    assert rc != 0 and not v and err
-
-
-def test_nan(tmp_path):
-    t, vcs, _ = held_wave()
-    vcs[700] = np.nan
-    p = tmp_path / "func.dat"
-    write(p, [t, vcs])
-    rc, v, err = run(p)
-    assert rc != 0 and not v and err
-
-
 def test_too_few_samples(tmp_path):
     t, vcs, _ = held_wave(n=5)
     p = tmp_path / "func.dat"
     write(p, [t, vcs])
     rc, v, err = run(p)
     assert rc != 0 and not v and err
+
+
+def test_bad_files_fail(tmp_path):
+    t, vcs, vout = held_wave()
+    p = tmp_path / "func.dat"
+    write(p, [t, vcs, t, vout])
+    for bad in spoiled(p):
+        rc, v, err = run(bad)
+        assert rc != 0 and not v and err, bad

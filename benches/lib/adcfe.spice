@@ -109,3 +109,26 @@ xrst vcm cs rst rstb vdd vss bench_bootsw wsw=4u
 * sampling capacitor Cs = 1 pF (26x26 um cmim), bottom plate on vss
 xcs cs vss cap_cmim w=26u l=26u m=1
 .ends bench_sampler
+
+*------------------------------------------------------------------------
+* Gate tie of a track switch held on by static levels (trk = vdd, rst = 0), for every
+* deck that holds the front end in track. Use, one per side:
+*   xtiep xsp.xtrk.g outp 0 bench_trktie
+*   xtien xsn.xtrk.g outn 0 bench_trktie
+* Held on, the switch's gate g (bench_bootsw, node g of instance xtrk) has no DC level of
+* its own: the operating point leaves the boot capacitor without its charge, and g floats
+* at a leakage-set level (1.12 V at tt 85 C, a Vgs of 0.65 V in place of 1.02 V). A
+* resistor from a fixed 1.35 vdd held g only near 27 C (through 1 Gohm ct fell below vdd
+* at tt 85 C; through 10 Mohm ct was 1.576 V, under 1.25 vdd, at ff 1.32 V 85 C). Here
+* 1 Mohm ties g to its track level, the switch input plus 0.85 vdd (the boot level above),
+* through a VCVS that follows the input: g stays within a few mV of the boot level at DC
+* and follows the input at every frequency, as the boot capacitor makes it in track. The
+* VCVS only senses in (no load on the IP). A deck checks ct and Vgs at its operating
+* point; sfdr and overload use the tie for their .ac runs only and raise rtie to 1e12 ohm
+* before their clocked transient (alter r.xtiep.rtie = 1e12).
+*------------------------------------------------------------------------
+.subckt bench_trktie g in vss
+vofs ofs vss {0.85*vdd}
+etie gb ofs in vss 1
+rtie g gb 1meg
+.ends bench_trktie

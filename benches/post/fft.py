@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """SFDR, HD2 and HD3 of the held ADC samples (coherent, unwindowed FFT).
 
-Input: an ngspice `wrdata` file, columns t vcs_diff [t ...] (see
-sinefit.py; only the first vector is used), e.g.
+Input: an ngspice `wrdata` file (read by datfile.py; only the first vector
+is used), e.g.
     wrdata sfdr.dat v(csp)-v(csn)
 The held samples are picked at t_k = k*period + read (mid-hold); the first
 128 with t_k >= start are transformed. The input frequency must fall on a
@@ -14,12 +14,9 @@ Printed (dB relative to the carrier):
 Exits non-zero with a message on stderr on a missing or garbled file, too
 few samples, a NaN or a frequency that is not coherent.
 """
-import argparse
-import os
-
 import numpy as np
 
-from sinefit import fail, pick, read_wrdata
+from datfile import fail, load, parser, pick
 
 N = 128
 
@@ -31,16 +28,9 @@ def folded_bin(k, n):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("file", nargs="?",
-                    default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sfdr.dat"))
-    ap.add_argument("--freq", type=float, default=40e6 * 19 / 128, help="input frequency, Hz")
-    ap.add_argument("--period", type=float, default=25e-9, help="sample period, s")
-    ap.add_argument("--read", type=float, default=14.275e-9, help="mid-hold read time in period, s")
-    ap.add_argument("--start", type=float, default=0.0, help="ignore samples before, s")
-    a = ap.parse_args()
+    a = parser(__doc__, "sfdr.dat", freq=40e6 * 19 / 128, start=True).parse_args()
 
-    t, vecs = read_wrdata(a.file)
+    t, vecs = load(a.file)
     _, y = pick(t, vecs[0], a.period, a.read, a.start)
     if len(y) < N:
         fail("only %d held samples after start=%g s (need %d)" % (len(y), a.start, N))

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Overload recovery time of the held ADC samples.
 
-Input: an ngspice `wrdata` file, columns t vcs_diff [t ...] (see sinefit.py;
-only the first vector is used), from a run whose input is overloaded until
+Input: an ngspice `wrdata` file (read by datfile.py; only the first vector
+is used), from a run whose input is overloaded until
 --overload-end and then carries a sine of known frequency.
 The held samples are picked at t_k = k*period + read (mid-hold). A sine
 a*sin(w t) + b*cos(w t) + c of the known frequency is fitted to the samples
@@ -18,12 +18,9 @@ NaN, or a fit window that is not settled: a residual there above a quarter
 of the band (a drift that the fit's DC term would partly absorb), meaning the
 run had not recovered before the fit window.
 """
-import argparse
-import os
-
 import numpy as np
 
-from sinefit import FULL_SCALE, fail, pick, read_wrdata
+from datfile import FULL_SCALE, fail, load, parser, pick
 
 
 def recovery(tk, y, freq, t_ov, t_fit, tol):
@@ -55,21 +52,15 @@ def recovery(tk, y, freq, t_ov, t_fit, tol):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("file", nargs="?",
-                    default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "overload.dat"))
-    ap.add_argument("--freq", type=float, default=2e6, help="input frequency, Hz")
+    ap = parser(__doc__, "overload.dat", freq=2e6, track_end=True)
     ap.add_argument("--overload-end", type=float, default=2e-6, help="end of the overload, s")
     ap.add_argument("--fit-start", type=float, default=4e-6, help="start of the fit window, s")
     ap.add_argument("--tol-pct", type=float, default=1.0, help="band, % of full scale")
-    ap.add_argument("--period", type=float, default=25e-9, help="sample period, s")
-    ap.add_argument("--read", type=float, default=14.275e-9, help="mid-hold read time in period, s")
-    ap.add_argument("--track-end", type=float, default=6.25e-9, help="end of track in period, s")
     a = ap.parse_args()
     if not a.overload_end < a.fit_start:
         fail("the fit window must start after the overload end")
 
-    t, vecs = read_wrdata(a.file)
+    t, vecs = load(a.file)
     tr, y = pick(t, vecs[0], a.period, a.read, 0.0)
     tk = tr - (a.read - a.track_end)  # sampling instants
     rec, _ = recovery(tk, y, a.freq, a.overload_end, a.fit_start,

@@ -4,9 +4,7 @@
 usage: settle.py [options] NAME=FILE [NAME=FILE ...]
 
 Each FILE is written by ngspice `wrdata FILE v(outp) v(outn) v(vocm)` from a
-transient that starts with the supply ramp: columns t outp t outn t vocm (ngspice
-repeats the time column before every vector; one time column, as with
-wr_singlescale, is also accepted, as is one header line of vector names).
+transient that starts with the supply ramp (datfile.py reads it).
 
 The outputs carry the sampling switches' kicks at the edges of every track
 phase (tens of mV for a fraction of a ns), so they are read where the ADC reads
@@ -24,59 +22,21 @@ the end of the run (a latch, or no settling within the run), prints
 garbled file, a file that ends before ramp end + min-hold, or a NaN exits 1 at once
 with a message on stderr, with no figure for that file.
 """
-import argparse
 import math
 import re
 import sys
 
 import numpy as np
 
-
-class Garbled(Exception):
-    pass
-
-
-def is_number(word):
-    try:
-        float(word)
-        return True
-    except ValueError:
-        return False
+from datfile import DatError, parser, read_wrdata
 
 
 def read_columns(path):
-    """t, outp, outn, vocm from a wrdata file (6 columns, or 4 with a single time column)."""
-    rows = []
-    with open(path) as f:
-        lines = f.read().splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        if not all(is_number(w) for w in words):
-            if i == 0 and not rows:
-                continue  # one header line of vector names
-            raise Garbled("%s: line %d is not numbers: %r" % (path, i + 1, line[:80]))
-        rows.append([float(w) for w in words])
-    if not rows:
-        raise Garbled("%s: no data" % path)
-    width = {len(r) for r in rows}
-    if len(width) != 1:
-        raise Garbled("%s: rows of unequal length %s" % (path, sorted(width)))
-    a = np.array(rows)
-    if a.shape[1] == 6:
-        if not (np.array_equal(a[:, 0], a[:, 2]) and np.array_equal(a[:, 0], a[:, 4])):
-            raise Garbled("%s: the repeated time columns differ" % path)
-        t, p, n, c = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
-    elif a.shape[1] == 4:
-        t, p, n, c = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
-    else:
-        raise Garbled("%s: %d columns, expected t outp [t] outn [t] vocm" % (path, a.shape[1]))
-    if not np.all(np.isfinite(a)):
-        raise Garbled("%s: NaN or infinite value" % path)
-    if np.any(np.diff(t) <= 0):
-        raise Garbled("%s: time does not increase" % path)
-    return t, p, n, c
+    """t, outp, outn, vocm from a wrdata file of three vectors (datfile.py reads it)."""
+    t, vecs = read_wrdata(path)
+    if len(vecs) != 3:
+        raise DatError("%s: %d vectors, expected outp outn vocm" % (path, len(vecs)))
+    return (t, *vecs)
 
 
 def reads(t, outp, outn, vocm, ramp_end, period, phase):
@@ -86,7 +46,7 @@ def reads(t, outp, outn, vocm, ramp_end, period, phase):
     tk = np.arange(k0, k1 + 1) * period + phase
     tk = tk[(tk >= ramp_end) & (tk <= t[-1])]
     if len(tk) < 2:
-        raise Garbled("fewer than 2 reads after the ramp's end")
+        raise DatError("fewer than 2 reads after the ramp's end")
     c = np.interp(tk, t, vocm)
     e = np.maximum(np.abs(np.interp(tk, t, outp) - c), np.abs(np.interp(tk, t, outn) - c))
     return tk, e
@@ -95,7 +55,7 @@ def reads(t, outp, outn, vocm, ramp_end, period, phase):
 def settle_time(t, outp, outn, vocm, ramp_end, period, phase, band, min_hold):
     """Settling time in s after ramp_end, or None when the outputs don't stay in the band."""
     if t[-1] < ramp_end + min_hold:
-        raise Garbled("the run ends at %g s, before ramp end + min-hold = %g s"
+        raise DatError("the run ends at %g s, before ramp end + min-hold = %g s"
                       % (t[-1], ramp_end + min_hold))
     tk, e = reads(t, outp, outn, vocm, ramp_end, period, phase)
     out = np.nonzero(e > band)[0]
@@ -111,10 +71,9 @@ def settle_time(t, outp, outn, vocm, ramp_end, period, phase, band, min_hold):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = parser(__doc__, read=False)
     ap.add_argument("runs", nargs="+", metavar="NAME=FILE")
     ap.add_argument("--ramp-end", type=float, default=1e-6, help="end of the supply ramp, s")
-    ap.add_argument("--period", type=float, default=25e-9, help="ADC clock period, s")
     ap.add_argument("--phase", type=float, default=6.0e-9,
                     help="read time within the period, s (end of track: trk falls at 6.25 ns)")
     ap.add_argument("--band", type=float, default=0.02, help="allowed |out - vocm|, V")
@@ -137,7 +96,7 @@ def main(argv=None):
             t, p, n, c = read_columns(path)
             ts = settle_time(t, p, n, c, args.ramp_end, args.period, args.phase,
                              args.band, args.min_hold)
-        except (OSError, Garbled) as err:
+        except (OSError, DatError) as err:
             sys.stderr.write("error: %s: %s\n" % (name, err))
             return 1
         if ts is None:
