@@ -25,6 +25,12 @@
 *                  source), g = a_p / (2 + a_p + a_n) the gates' share of vin: with
 *                  R1 = 3.7 + 0.5 kohm and R3 = 25 kohm, R1n = 4.7 kohm moves the gain by
 *                  -0.43 dB (-0.39 to -0.46 dB over rppd +-10 %)
+* Operating state, before each pass's .ac (lib/opstate.ctl): a 1.5 us transient from the
+* pass's operating point, over whose last 0.5 us the output CM must stay within 40 mV of
+* vocm and the input pair's tail above 50 mV at every time point; then the pass's op,
+* from which its .ac starts as before, must equal the transient's first point within
+* 1 mV (outp, outn, tail). Otherwise "ERROR: ... not in its operating state ..." (or
+* "... not the operating state ...") and ngspice exits with status 1.
 * v(sig) is the open-circuit voltage of the modelled preceding stage (lib/stage.spice),
 * so the gain includes the 500 ohm and 1 pF source. A corner with no crossing in the
 * sweep, a failed analysis, a run temperature not taken, or a track switch not at its
@@ -54,21 +60,12 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
-* Track switch gate. At DC the boot capacitor holds no charge and the gate g floats
-* at a leakage-set level. A resistor from a fixed 1.35 vdd held g only near 27 C: at
-* 85 C the off pull-down stack (md1, md2) leaks a few nA, and through 100 Mohm g sat at
-* 1.25 V with a 1.2 V supply (1.12 V at 1.08 V), a switch Vgs of 0.65 V in place of
-* 1.02 V; through 1 Gohm ct fell below vdd (runs at tt, 85 C). Here 1 Mohm ties g to its track
-* level, the switch input plus 0.85 vdd (the boot level of lib/adcfe.spice), through a
-* VCVS that follows the input: g stays within a few mV of the boot level at DC and
-* follows the input at every frequency, as the boot capacitor makes it in track. The
-* VCVS only senses outp and outn (bench model of the ADC, no load on the IP).
-* .control checks the switches' Vgs and the boot capacitor's top plate ct.
-vgbofs gbofs 0 {0.85*vdd}
-egbp gbp gbofs outp 0 1
-egbn gbn gbofs outn 0 1
-rgbp xsp.xtrk.g gbp 1meg
-rgbn xsn.xtrk.g gbn 1meg
+* Track switch gates tied to their boot level, the switch input plus 0.85 vdd, through
+* 1 Mohm (bench_trktie of lib/adcfe.spice, which gives the reasons: at DC the boot
+* capacitor holds no charge and g would float at a leakage-set level). .control checks
+* the switches' Vgs and the boot capacitor's top plate ct.
+xtiep xsp.xtrk.g outp 0 bench_trktie
+xtien xsn.xtrk.g outn 0 bench_trktie
 
 * the run's own temperature, read back in .control
 bt t 0 v=temper
@@ -76,7 +73,9 @@ bt t 0 v=temper
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
 save v(outp) v(outn) v(sig) v(t) v(xsp.xtrk.ct) v(xsn.xtrk.ct) v(xsp.xtrk.g) v(xsn.xtrk.g)
+opstate.ctl save
 set ac_fail = 0
 * the run's own temperature, restored after the rule's two analyses at 27 C
 op
@@ -125,8 +124,12 @@ foreach pass 1 2 3 4 5
   end
   set tset = $&tset
 
+  * the operating state: a transient from the op, then the op that the .ac starts from
+  tran 1n 1.5u
+  opstate.ctl check 1u 1.5u
   * the temperature this pass runs at, and the track switches at their boot level
   op
+  opstate.ctl same
   let tnow = -300
   let tnow = v(t)
   let ctp = 0

@@ -23,6 +23,13 @@
 * .noise (the kit is OSDI r3_cmc; notes/kit-and-tools.md asks for the check): the six
 * MFB resistors must carry at least 10 % of the output noise power (about 3/4 at tt).
 *
+* Operating state, before each pass's analysis (lib/opstate.ctl): a 1.5 us transient
+* from the pass's operating point, over whose last 0.5 us the output CM must stay within
+* 40 mV of vocm and the input pair's tail above 50 mV at every time point; then the
+* pass's op, from which its .ac or .noise starts as before, must equal the transient's
+* first point within 1 mV (outp, outn, tail). Otherwise "ERROR: ... not in its operating
+* state ..." (or "... not the operating state ...") and exit status 1.
+*
 * Checked once by hand (tt, 1.2 V, 27 C, cal 0): ngspice's inoise_total against
 * sqrt(integral(onoise^2 / |H|^2)), H = v(outp,outn)/v(sig) from an .ac on the same grid,
 * trapezoid rule: 93.2529 against 93.2536 uV (see the comment at the noise command).
@@ -51,14 +58,10 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
-* Track switch gate held at its boot level, the switch input plus 0.85 vdd, through
-* 1 Mohm from a VCVS that follows the input, as in benches/ac.sp (which gives the
-* reasons: a resistor from a fixed level let the gate leak down at 85 C).
-vgbofs gbofs 0 {0.85*vdd}
-egbp gbp gbofs outp 0 1
-egbn gbn gbofs outn 0 1
-rgbp xsp.xtrk.g gbp 1meg
-rgbn xsn.xtrk.g gbn 1meg
+* Track switch gates tied to their boot level, the switch input plus 0.85 vdd, through
+* 1 Mohm (bench_trktie of lib/adcfe.spice, which gives the reasons)
+xtiep xsp.xtrk.g outp 0 bench_trktie
+xtien xsn.xtrk.g outn 0 bench_trktie
 
 * the run's own temperature, read back in .control
 bt t 0 v=temper
@@ -67,6 +70,7 @@ bt t 0 v=temper
 .option sparse
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
 set nz_fail = 0
 op
 let trv = 0
@@ -101,8 +105,12 @@ foreach pass 1 2 3
   end
   set tset = $&tset
 
+  * the operating state: a transient from the op, then the op that the analysis starts from
+  tran 1n 1.5u
+  opstate.ctl check 1u 1.5u
   * the temperature this pass runs at, and the track switches at their boot level
   op
+  opstate.ctl same
   let tnow = -300
   let tnow = v(t)
   let ctp = 0

@@ -13,7 +13,10 @@
 * the OTA gates and the 43 pF input capacitors only block the inputs' DC, so the output
 * offset is set by the loop, which the transient starts from its operating point; a drift
 * would show a run that had not settled (at tt it was under 0.01 uV in each of 30 samples).
-* A failed measure ends the run with exit status 1.
+* Before it measures, each run checks over 1.0 to 1.8 us (lib/opstate.ctl) that the stage
+* is in its operating state: output CM within 40 mV of vocm and the input pair's tail
+* above 50 mV at every time point; otherwise it prints "ERROR: ... not in its operating
+* state ..." and ngspice exits with status 1, as it does on a failed measure.
 * The bench models are those of lib/stage.spice, written out here because inn's source
 * must move: vinn replaces stage.spice's tie of rsn to vcm (500 ohm and 1 pF as there).
 .include ../spice/giasdc.spice
@@ -47,22 +50,22 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
-* Track switch gate (as in stab.sp): held in track, the operating point leaves the boot
-* capacitor without its charge and g floats near vdd; 1 Gohm from 1.35 vdd (vcm +
-* 0.85 vdd, the boot level of lib/adcfe.spice) sets its DC level as in track.
-vgboot gboot 0 {1.35*vdd}
-rgbp xsp.xtrk.g gboot 1g
-rgbn xsn.xtrk.g gboot 1g
+* track switch gates tied to their boot level (lib/adcfe.spice gives the reasons)
+xtiep xsp.xtrk.g outp 0 bench_trktie
+xtien xsn.xtrk.g outn 0 bench_trktie
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
 save v(outp) v(outn)
+opstate.ctl save
 foreach run 0 1
   if $run = 1
     let vn = vdd_v / 2 + 0.1
     alter vinn dc = $&vn
   end
   tran 1n 3u
+  opstate.ctl check 1u 1.8u
   let vos_v = -1e3
   let vos_early_v = -1e3
   let vd = v(outp) - v(outn)

@@ -1,26 +1,36 @@
 * overload: recovery of the stage from a 2x overload (design review DR-7), 20 MHz mode
-* The source carries 400 mVpp at 2 MHz (gain about 5.7: some 2.3 Vpp differential asked
-* of the outputs, beyond the rails) until 2 us, then 200 mVpp, switched at a zero
-* crossing, 4 periods in. Both outputs drive the sampling front end with its clocks
-* running. The post script (post/recover.py) fits a 2 MHz sine to the held samples from
-* 4 us to the end (5 us) and prints
-*   recover_ns  sampling instant of the last held sample after 2 us that is more than 1 %
-*               of the 1.2 V full scale (12 mV) off that fit, less 2 us; 0 when none is
+* The source rests at vdd/2 for 0.5 us, then carries 400 mVpp at 2 MHz (gain about 5.7:
+* some 2.3 Vpp differential asked of the outputs, beyond the rails) until 2.5 us, then
+* 200 mVpp, switched at a zero crossing, 4 periods in. Both outputs drive the sampling
+* front end with its clocks running. The post script (post/recover.py) fits a 2 MHz sine
+* to the held samples from 4.5 us to the end (5.5 us) and prints
+*   recover_ns  sampling instant of the last held sample after 2.5 us that is more than
+*               1 % of the 1.2 V full scale (12 mV) off that fit, less 2.5 us; 0 when none is
 * and fails when the fit window itself is not settled. This deck prints cal_bit, chosen
 * by the rule of the architecture (section 4) as in sfdr.sp, and
 *   tail_vds_min_ov_mv  least drain-source voltage of the input pair's tail device
-*                       during the overload (0.5 to 2 us)
+*                       during the overload (1 to 2.5 us)
+* Before it measures, the deck checks over the rest at the start (0 to 0.5 us) that the
+* stage is in its operating state (lib/opstate.ctl, with the ADC's clock): the output CM
+* within 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the sampling
+* switches' kicks) and the input pair's tail above 50 mV at every time point; otherwise
+* "ERROR: ... not in its operating state ...", no data for the post script, exit status 1.
+* The rest is there for that check: in the overload itself the output CM swings by up to
+* 41 mV (-36 to +41 mV at tt, 27 C). 0.5 us is a whole number of input periods and of
+* ADC periods, so the stimulus and the sampling keep their phases of the runs without it
+* (those gave recover_ns 756.3 and tail_vds_min_ov_mv 208.06 at tt, as this deck does).
 * A corner not found, a track switch gate not at its boot level or a failed measure ends
-* the run with exit status 1. Run time about 6 min at tt (one thread).
+* the run with exit status 1. Run time about 7 min at tt (one thread).
 .include ../spice/giasdc.spice
 .include lib/adcfe.spice
 .include lib/stage.spice
 .param iref=8u
 * supply as a vector for .control (alter takes numbers)
 .csparam vdd_v={vdd}
-* the source: amplitude 0.2 V until 2 us, 0.1 V after (the bench's ideal source, as
-* vsig in the other benches); vac carries ac 1 for the rule's .ac runs
-bsig sig0 0 v = {vdd/2} + (time < 2u ? 0.2 : 0.1) * sin(12.566370614359172e6 * time)
+* the source: at rest until 0.5 us, amplitude 0.2 V until 2.5 us, 0.1 V after (the
+* bench's ideal source, as vsig in the other benches); vac carries ac 1 for the rule's
+* .ac runs
+bsig sig0 0 v = {vdd/2} + (time < 0.5u ? 0 : (time < 2.5u ? 0.2 : 0.1)) * sin(12.566370614359172e6 * time)
 vac sig sig0 dc 0 ac 1
 vbw10 bw10 0 0
 vcal cal 0 0
@@ -33,20 +43,19 @@ xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 vgboot gboot 0 {1.35*vdd}
 rgbp xsp.xtrk.g gboot 1g
 rgbn xsn.xtrk.g gboot 1g
-* For the rule's .ac runs only: 1 Mohm to the switch input plus 0.85 vdd (a VCVS that
-* follows the input, as in the ac bench); 1 Gohm alone left ct under vdd at ff 1.32 V in
-* the sign-off run. .control raises these two to 1e12 ohm before the transient.
-vgbofs gbofs 0 {0.85*vdd}
-egbp gbp gbofs outp 0 1
-egbn gbn gbofs outn 0 1
-rgbp2 xsp.xtrk.g gbp 1meg
-rgbn2 xsn.xtrk.g gbn 1meg
+* For the rule's .ac runs only: the held-track gate tie of lib/adcfe.spice (bench_trktie,
+* 1 Mohm to the switch input plus 0.85 vdd); 1 Gohm alone left ct under vdd at ff 1.32 V
+* in the sign-off run. .control raises its 1 Mohm to 1e12 ohm before the transient.
+xtiep xsp.xtrk.g outp 0 bench_trktie
+xtien xsn.xtrk.g outn 0 bench_trktie
 * the run's own temperature, read back in .control
 btemp tsense 0 v=temper
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
 save v(sig) v(outp) v(outn) v(csp) v(csn) v(xdut.xota.tail) v(tsense) v(xsp.xtrk.ct) v(xsn.xtrk.ct)
+opstate.ctl save
 
 * --- the run's temperature
 op
@@ -116,11 +125,12 @@ alter v.xclk.vrst dc = 0
 alter v.xclk.vrstb dc = $&vdd_v
 let cv = cal_bit * vdd_v
 alter vcal dc = $&cv
-alter rgbp2 = 1e12
-alter rgbn2 = 1e12
-tran 20p 5u
+alter r.xtiep.rtie = 1e12
+alter r.xtien.rtie = 1e12
+tran 20p 5.5u
+opstate.ctl check 0 0.5u adc
 let tailmin = -1
-meas tran tailmin min v(xdut.xota.tail) from=0.5u to=2u
+meas tran tailmin min v(xdut.xota.tail) from=1u to=2.5u
 if tailmin < -0.9
   echo "ERROR: tail voltage not measured (transient failed?)"
   quit 1

@@ -11,7 +11,11 @@
 *          periods of the 2 MHz input), mW
 * It also reports, as text, the average over the first half of the window against the
 * second (a difference shows a run that had not settled). A failed measure ends the run
-* with exit status 1.
+* with exit status 1. Before it measures, the deck checks over 0.5 to 1 us
+* (lib/opstate.ctl, with the ADC's clock) that the stage is in its operating state: the
+* output CM within 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the
+* sampling switches' kicks) and the input pair's tail above 50 mV at every time point;
+* otherwise it prints "ERROR: ... not in its operating state ..." and exits with status 1.
 .include ../spice/giasdc.spice
 .include lib/adcfe.spice
 .include lib/stage.spice
@@ -29,8 +33,11 @@ xsn outn csn vcm trk rst trkb rstb vdda 0 bench_sampler
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
 save vdd#branch v(outp) v(outn)
+opstate.ctl save
 tran 20p 2u
+opstate.ctl check 0.5u 1u adc
 let iavg = 1
 let iavg1 = 1
 let iavg2 = 1

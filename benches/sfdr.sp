@@ -12,7 +12,12 @@
 * the ADC front ends held in track as in the ac bench; the bit whose -3 dB corner (from the
 * gain at 2 MHz, searched upward) lies nearer 20 MHz on a log scale is kept for the
 * transient, which runs at the run's own temperature. A corner not found, a track switch
-* gate not at its boot level or a failed measure ends the run with exit status 1.
+* gate not at its boot level or a failed measure ends the run with exit status 1, as does
+* a stage not in its operating state: before it measures, the deck checks over 2 to 3 us
+* of the transient (lib/opstate.ctl, with the ADC's clock) that the output CM stays within
+* 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the sampling switches'
+* kicks) and the input pair's tail above 50 mV at every time point ("ERROR: ... not in
+* its operating state ...", and no data for the post script).
 * Run time about 7 min at tt (one thread).
 .include ../spice/giasdc.spice
 .include lib/adcfe.spice
@@ -36,20 +41,19 @@ xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 vgboot gboot 0 {1.35*vdd}
 rgbp xsp.xtrk.g gboot 1g
 rgbn xsn.xtrk.g gboot 1g
-* For the rule's .ac runs only: 1 Mohm to the switch input plus 0.85 vdd (a VCVS that
-* follows the input, as in the ac bench); 1 Gohm alone left ct under vdd at ff 1.32 V in
-* the sign-off run. .control raises these two to 1e12 ohm before the transient.
-vgbofs gbofs 0 {0.85*vdd}
-egbp gbp gbofs outp 0 1
-egbn gbn gbofs outn 0 1
-rgbp2 xsp.xtrk.g gbp 1meg
-rgbn2 xsn.xtrk.g gbn 1meg
+* For the rule's .ac runs only: the held-track gate tie of lib/adcfe.spice (bench_trktie,
+* 1 Mohm to the switch input plus 0.85 vdd); 1 Gohm alone left ct under vdd at ff 1.32 V
+* in the sign-off run. .control raises its 1 Mohm to 1e12 ohm before the transient.
+xtiep xsp.xtrk.g outp 0 bench_trktie
+xtien xsn.xtrk.g outn 0 bench_trktie
 * the run's own temperature, read back in .control
 btemp tsense 0 v=temper
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
 save v(sig) v(outp) v(outn) v(csp) v(csn) v(xdut.xota.tail) v(tsense) v(xsp.xtrk.ct) v(xsn.xtrk.ct)
+opstate.ctl save
 
 * --- the run's temperature
 op
@@ -119,9 +123,10 @@ alter v.xclk.vrst dc = 0
 alter v.xclk.vrstb dc = $&vdd_v
 let cv = cal_bit * vdd_v
 alter vcal dc = $&cv
-alter rgbp2 = 1e12
-alter rgbn2 = 1e12
+alter r.xtiep.rtie = 1e12
+alter r.xtien.rtie = 1e12
 tran 20p 6.2u
+opstate.ctl check 2u 3u adc
 let tailmin = -1
 meas tran tailmin min v(xdut.xota.tail) from=3u to=6.2u
 if tailmin < -0.9

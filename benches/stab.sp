@@ -10,9 +10,22 @@
 *   lg_cm_lf_deg      its phase (0 deg: negative feedback; +-180 deg: a negative return ratio)
 *   lg_cm_out_lf_db   CM loop gain |T| at 1 kHz seen by breaking at the OTA outputs alone
 *   lg_cm_out_lf_deg  its phase
+*   lg_cmfb_db        DR-3: the CMFB loop alone, |T| at 1 kHz: the cmfb_o -> cmfb_i probe
+*                     with the OTA's gates held (L/C break at vgp, vgn; see below)
+*   lg_tail_db        DR-3: the CM loop through the input pair's tail alone, |T| at 1 kHz:
+*   lg_tail_deg       read at the OTA outputs as lg_cm_out_lf_db, with the CMFB opened (L/C
+*                     break at cmfb_i); its phase (+-180 deg: positive feedback)
+*   dr3_probe_err_db  DR-3: lg_cm_lf_db - lg_cmfb_db, what the reading at the cmfb probe
+*                     differs by from the CMFB loop alone
 * Calibration bit: every figure of a mode is the worst over cal = 0 and cal = 1
 * (least margin, highest crossing), so no calibration choice is needed here; the
 * 1 kHz gains are taken at cal = 0 (the banks are capacitors and don't move them).
+* Operating state (lib/opstate.ctl), before each mode and bit's analyses: a 1.5 us
+* transient from the operating point, over whose last 0.5 us the output CM must stay
+* within 40 mV of vocm and the input pair's tail above 50 mV at every time point;
+* then the op, from which every .ac starts as before, must equal the transient's first
+* point within 1 mV (outp, outn, tail). Otherwise "ERROR: ... not in its operating
+* state ..." (or "... not the operating state ...") and ngspice exits with status 1.
 * Lines "<mode> MHz mode, cal <bit>, ..." give each run's own figures.
 * A failed analysis, an op whose ADC track switches lost their boot level, a DM
 * loop gain that is not positive at 1 kHz, or a loop that never crosses 1 in
@@ -22,8 +35,10 @@
 * The stage is built here from its leaves, because a loop can't be broken inside
 * the top-level subcircuit: the instances below are those of spice/giasdc.spice
 * (cells, parameters, wire loads), the nets renamed only where a probe cuts them
-* (oap, oan: the OTA side of outp, outn; cmo, cmi: cmfb_o and cmfb_i sides of
-* cmfb). tests/test_stab_top.py fails when they differ.
+* (oap, oan: the OTA side of outp, outn; cmo, cmp: cmfb_o and cmfb_i sides of the
+* cmfb probe) or an L/C break cuts them (ogp, ogn: the OTA's side of vgp, vgn; cmi: the
+* OTA's cmfb_i side of the break behind the probe). tests/test_stab_top.py fails when
+* they differ.
 *
 * Probes (Tian, Kozak, Hashimoto, Ulrich, Sears, "Striving for small-signal
 * stability", IEEE Circuits and Devices Magazine, 2001): each probe is a 0 V
@@ -37,7 +52,16 @@
 *       The CMFB senses inside giasdc_ota, on the driver side: this probe leaves
 *       the CMFB closed. Excited in phase, the same probes give lg_cm_out_lf_db.
 *   CM: one probe in the wire cmfb_o (cmo, error amplifier output) -> cmfb_i
-*       (cmi, gates of the first-stage loads).
+*       (cmp, then cmi: gates of the first-stage loads).
+* L/C breaks, for DR-3 only (runs at 1 to 10 kHz, cal = 0): an inductor in series and a
+* capacitor to ground behind it, which leave the operating point as it is (L a short,
+* C open at DC). Closed, as in every other analysis and the transient, they are 1e-15 H
+* and 1e-18 F (under 1e-4 ohm in series and 16 Mohm to ground at 10 GHz); open, 1 GH and
+* 1 F (6e12 ohm in series, 0.16 mohm to ground at 1 kHz).
+*   at the OTA's gates: vgp -> lbgp -> ogp (OTA input), cbgp from ogp to ground; likewise
+*       vgn, ogn. Open, the OTA's input CM and DM are held: no loop through the input pair.
+*   at cmfb_i: cmp (the probe's load side) -> lbcm -> cmi, cbcm from cmi to ground.
+*       Open, the CMFB's output no longer reaches the first-stage loads.
 * Run 1 (voltage injection): Tv = -v(driver side) / v(load side)
 * Run 2 (current injection, 1 A in total into the load side):
 *   Ti = -i_d / (i_d + 1), i_d = current from the driver side through the probe
@@ -55,9 +79,10 @@
 * through the input pair's tail this closes a second CM loop, of positive
 * feedback, that the cmfb probe leaves closed. Its gain B exceeds 1 with the
 * CMFB open, so T(cmfb) = A/(1 + B) turns negative (A: the CMFB loop alone).
-* Dev runs (tt 27 C, 20 MHz mode, cal 0) measured B with the CMFB opened by an
-* L/C break at cmfb_i (30.6 dB at 180 deg) and A with the OTA gates held by an
-* L/C break (41.8 dB), where this deck gives 11.5 dB at -179 deg. The deck
+* The deck prints B as lg_tail_db (with lg_tail_deg) and A as lg_cmfb_db, both from
+* the L/C breaks above, and their effect on the probe's reading as dr3_probe_err_db
+* (dev runs at tt 27 C, 20 MHz mode, cal 0 gave B 30.6 dB at 180 deg, A 41.8 dB,
+* where the cmfb probe reads 11.5 dB at -179 deg). The deck
 * accepts this sign for the CM loop (a note line says so) and still reads the
 * margin as 180 deg + phase at the crossing, the angle between T and -1. Dev
 * runs checked that reading in the time domain with a 10 uA CM current step into
@@ -100,7 +125,7 @@ vcal cal 0 0
 *------------------------------------------------------------------------
 * the stage: the instances of spice/giasdc.spice, probe nets renamed
 *------------------------------------------------------------------------
-xota vgp vgn oap oan vocm cmo cmi ibn ibp vdd vss giasdc_ota
+xota ogp ogn oap oan vocm cmo cmi ibn ibp vdd vss giasdc_ota
 xbias iref ibn ibp vdd vss giasdc_bias
 xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
 xmode xp xn vgp vgn outp outn vocm bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
@@ -123,8 +148,18 @@ vdmp oap outp dc 0 ac 0 0
 vdmn oan outn dc 0 ac 0 0
 idmp 0 outp dc 0 ac 0 0
 idmn 0 outn dc 0 ac 0 0
-vcmi cmo cmi dc 0 ac 0 0
-icmi 0 cmi dc 0 ac 0 0
+vcmi cmo cmp dc 0 ac 0 0
+icmi 0 cmp dc 0 ac 0 0
+
+*------------------------------------------------------------------------
+* L/C breaks for DR-3, closed (.control opens them for its 1 kHz readings)
+*------------------------------------------------------------------------
+lbgp vgp ogp 1e-15
+lbgn vgn ogn 1e-15
+cbgp ogp 0 1e-18
+cbgn ogn 0 1e-18
+lbcm cmp cmi 1e-15
+cbcm cmi 0 1e-18
 
 *------------------------------------------------------------------------
 * ADC front ends held in track (switch on, reset off)
@@ -135,28 +170,18 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 xsp outp csp vcm trk rst trkb rstb vdd vss bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd vss bench_sampler
-* Track switch gate. The operating point leaves the boot capacitor without its
-* charge: with trk tied high the track switch's gate g floats at a leakage-set
-* level (1.12 V at tt 85 C, Ron about 3x its track value). 10 Mohm from
-* 1.35 vdd (g = src + 0.85 vdd, the boot level of lib/adcfe.spice) sets g's DC
-* level as in track; above about 50 kHz (10 Mohm against the 0.3 pF boot
-* capacitor) g follows the switch's source as in track. Below, g is held, which
-* changes nothing small-signal: at Vds = 0 the switch's gm is 0. (1 Gohm lost the
-* level to leakage at 85 C.) .control checks the level (node names of
-* lib/adcfe.spice: bench_sampler xtrk, bench_bootsw g and ct).
-* (10 Mohm from a fixed 1.35 vdd left ct at 1.576 V, under 1.25 vdd, at ff 1.32 V 85 C in
-* the sign-off run: the tie below is the ac bench's, which holds at every corner.)
-* 1 Mohm ties g to the switch input plus 0.85 vdd through a VCVS that follows the input,
-* so g sits at its boot level at DC and follows the input at every frequency.
-vgbofs gbofs 0 {0.85*vdd}
-egbp gbp gbofs outp 0 1
-egbn gbn gbofs outn 0 1
-rgbp xsp.xtrk.g gbp 1meg
-rgbn xsn.xtrk.g gbn 1meg
+* Track switch gates tied to their boot level, the switch input plus 0.85 vdd, through
+* 1 Mohm (bench_trktie of lib/adcfe.spice, which gives the reasons). .control checks the
+* level (node names of lib/adcfe.spice: bench_sampler xtrk, bench_bootsw g and ct).
+xtiep xsp.xtrk.g outp 0 bench_trktie
+xtien xsn.xtrk.g outn 0 bench_trktie
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set sourcepath = ( $ROOT/benches/lib )
+* the OTA's instance path for lib/opstate.ctl (the stage is built here from its leaves)
+set ops_ota = xota
 * 1 when any loop of any mode fails; becomes the exit status
 set stab_fail = 0
 let vdd_n = vdd_v
@@ -169,7 +194,9 @@ foreach mode 20 10
   set ok_dm = 1
   set ok_cm = 1
   set ok_lg = 0
-  set ok_lgo = 0
+  set ok_dr1 = 0
+  set ok_dr2 = 0
+  set ok_dr3 = 0
   foreach calbit 0 1
     * plots of earlier runs are dropped so no stale vector can be read
     destroy all
@@ -186,8 +213,12 @@ foreach mode 20 10
     else
       alter vcal dc = 0
     end
-    * the track switches must be on at their boot level (see gboot)
+    * the operating state: a transient from the op, then the op that every .ac starts from
+    tran 1n 1.5u
+    opstate.ctl check 1u 1.5u
+    * the track switches must be on at their boot level (see bench_trktie)
     op
+    opstate.ctl same
     let ctp = 0
     let ctn = 0
     let ctp = v(xsp.xtrk.ct)
@@ -348,34 +379,72 @@ foreach mode 20 10
         set lgcm_deg = "$&lg_deg"
         set ok_lg = 1
       end
-      * ... and breaking at the OTA outputs alone: the DM probes excited in phase
-      alter vdmp acmag = 0.5
-      alter vdmn acmag = 0.5
-      alter vdmn acphase = 0
-      ac dec 5 1k 10k
-      let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
-      set p_ocv = $curplot
-      alter vdmp acmag = 0
-      alter vdmn acmag = 0
-      alter idmp acmag = 0.5
-      alter idmn acmag = 0.5
-      alter idmn acphase = 0
-      ac dec 5 1k 10k
-      let i_d = i(vdmp) + i(vdmn)
-      let ti = -i_d / (i_d + 1)
-      let tv = {$p_ocv}.tv
-      let t_oc = (tv*ti - 1) / (tv + ti + 2)
-      alter idmp acmag = 0
-      alter idmn acmag = 0
-      let noc = 0
-      let noc = length(t_oc)
-      if noc >= 2
-        let phv = cph(t_oc) * 180 / pi
-        let lgo_db = db(t_oc[0])
-        let lgo_deg = phv[0]
-        set lgout_db = "$&lgo_db"
-        set lgout_deg = "$&lgo_deg"
-        set ok_lgo = 1
+      * ... and at 1 kHz (5 points a decade to 10 kHz), Tian's two runs each:
+      *   1 the CM loop read at the OTA outputs alone (the DM probes excited in phase)
+      *   2 the same reading with the CMFB opened at cmfb_i: the loop through the tail alone
+      *   3 the cmfb probe with the OTA's gates held: the CMFB loop alone
+      foreach dr 1 2 3
+        if $dr = 2
+          alter lbcm = 1e9
+          alter cbcm = 1
+        end
+        if $dr = 3
+          alter lbgp = 1e9
+          alter lbgn = 1e9
+          alter cbgp = 1
+          alter cbgn = 1
+          alter vcmi acmag = 1
+        else
+          alter vdmp acmag = 0.5
+          alter vdmn acmag = 0.5
+          alter vdmn acphase = 0
+        end
+        ac dec 5 1k 10k
+        if $dr = 3
+          let tv = -v(cmo) / v(cmp)
+        else
+          let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
+        end
+        set p_drv = $curplot
+        alter vcmi acmag = 0
+        alter vdmp acmag = 0
+        alter vdmn acmag = 0
+        if $dr = 3
+          alter icmi acmag = 1
+        else
+          alter idmp acmag = 0.5
+          alter idmn acmag = 0.5
+          alter idmn acphase = 0
+        end
+        ac dec 5 1k 10k
+        if $dr = 3
+          let i_d = i(vcmi)
+        else
+          let i_d = i(vdmp) + i(vdmn)
+        end
+        let ti = -i_d / (i_d + 1)
+        let tv = {$p_drv}.tv
+        let t_dr = (tv*ti - 1) / (tv + ti + 2)
+        alter icmi acmag = 0
+        alter idmp acmag = 0
+        alter idmn acmag = 0
+        * the breaks closed again
+        alter lbgp = 1e-15
+        alter lbgn = 1e-15
+        alter cbgp = 1e-18
+        alter cbgn = 1e-18
+        alter lbcm = 1e-15
+        alter cbcm = 1e-18
+        let ndr = 0
+        let ndr = length(t_dr)
+        if ndr >= 2
+          let phv = cph(t_dr) * 180 / pi
+          let dr_db = db(t_dr[0])
+          let dr_deg = phv[0]
+          set lg_dr{$dr}_db = "$&dr_db"
+          set lg_dr{$dr}_deg = "$&dr_deg"
+          set ok_dr{$dr} = 1
+        end
       end
     end
   end
@@ -396,12 +465,28 @@ foreach mode 20 10
     echo "lg_cm_lf_db = $lgcm_db"
     echo "lg_cm_lf_deg = $lgcm_deg"
   end
-  if $ok_lgo = 0
+  if $ok_dr1 = 0
     echo "ERROR: $mode MHz mode: no CM loop gain at the outputs"
     set stab_fail = 1
   else
-    echo "lg_cm_out_lf_db = $lgout_db"
-    echo "lg_cm_out_lf_deg = $lgout_deg"
+    echo "lg_cm_out_lf_db = $lg_dr1_db"
+    echo "lg_cm_out_lf_deg = $lg_dr1_deg"
+  end
+  if $ok_dr3 = 0 or $ok_lg = 0
+    echo "ERROR: $mode MHz mode: no gain of the CMFB loop alone (DR-3)"
+    set stab_fail = 1
+  else
+    echo "DR-3, $mode MHz mode: the CMFB loop alone (OTA gates held) at 1 kHz, phase $lg_dr3_deg deg"
+    echo "lg_cmfb_db = $lg_dr3_db"
+    let dr3_err = ($lgcm_db) - ($lg_dr3_db)
+    echo "dr3_probe_err_db = $&dr3_err"
+  end
+  if $ok_dr2 = 0
+    echo "ERROR: $mode MHz mode: no gain of the loop through the tail alone (DR-3)"
+    set stab_fail = 1
+  else
+    echo "lg_tail_db = $lg_dr2_db"
+    echo "lg_tail_deg = $lg_dr2_deg"
   end
 end
 if $stab_fail = 1

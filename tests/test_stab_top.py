@@ -1,6 +1,7 @@
 """The stab bench rebuilds the stage from its leaves: its instances must be those of
 spice/giasdc.spice (cell, parameters and nets), apart from the nets that its loop
-probes cut, which are renamed back before the comparison."""
+probes and its L/C breaks cut, which are renamed back before the comparison; each cut
+must be made by its element (a 0 V source for a probe, an inductor for a break)."""
 import os
 import re
 
@@ -10,10 +11,13 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 TOP = os.path.join(ROOT, "spice", "giasdc.spice")
 STAB = os.path.join(ROOT, "benches", "stab.sp")
 
-# probe nets of benches/stab.sp -> the net of the top level that the probe cuts
-PROBE_NETS = {"oap": "outp", "oan": "outn", "cmo": "cmfb", "cmi": "cmfb", "0": "vss"}
+# nets of benches/stab.sp that a probe or a break cuts -> the net of the top level
+PROBE_NETS = {"oap": "outp", "oan": "outn", "cmo": "cmfb", "cmp": "cmfb", "cmi": "cmfb",
+              "ogp": "vgp", "ogn": "vgn", "0": "vss"}
 # the 0 V probe sources that must cut them (driver side, load side)
-PROBES = [("oap", "outp"), ("oan", "outn"), ("cmo", "cmi")]
+PROBES = [("oap", "outp"), ("oan", "outn"), ("cmo", "cmp")]
+# the inductors of the L/C breaks (DR-3) that must cut them
+BREAKS = [("vgp", "ogp"), ("vgn", "ogn"), ("cmp", "cmi")]
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -122,12 +126,13 @@ def differences(top_text, deck_text, rename=PROBE_NETS):
     return out
 
 
-def missing_probes(deck_text, probes=PROBES):
-    """Probe pairs (driver, load) without a 0 V source between them in the deck."""
+def missing_probes(deck_text, probes=PROBES, kind="v"):
+    """Pairs (driver, load) without an element of the kind (v: a 0 V source of a probe,
+    l: the inductor of a break) from the first to the second in the deck."""
     found = set()
     for line in logical_lines(deck_text):
         w = line.split()
-        if w[0].startswith("v") and len(w) >= 3:
+        if w[0].startswith(kind) and len(w) >= 3:
             found.add((w[1], w[2]))
     return [p for p in probes if p not in found]
 
@@ -147,6 +152,10 @@ def test_stab_probes_cut_the_renamed_nets():
     assert missing_probes(read(STAB)) == []
 
 
+def test_stab_breaks_cut_the_renamed_nets():
+    assert missing_probes(read(STAB), BREAKS, "l") == []
+
+
 # --- the comparison on small known cases -----------------------------------
 
 TOP_CASE = """* case
@@ -161,19 +170,23 @@ DECK_CASE = """* deck
 .subckt helper a b
 xwop a b cparasitic c=1f
 .ends
-xota vgp vgn oap oan vocm cmo cmi ibn ibp vdd vss giasdc_ota
+xota ogp ogn oap oan vocm cmo cmi ibn ibp vdd vss giasdc_ota
 xmode xp xn vgp vgn outp outn vocm bw10 vdd vss giasdc_bank c1w=37.4e-6 c2w=10.9u ; a comment
 xwop outp vss cparasitic c=30f
 xsp outp csp vcm trk rst trkb rstb vdd vss bench_sampler
 vdmp oap outp dc 0
 vdmn oan outn dc 0
-vcmi cmo cmi dc 0
+vcmi cmo cmp dc 0
+lbgp vgp ogp 1e-15
+lbgn vgn ogn 1e-15
+lbcm cmp cmi 1e-15
 """
 
 
 def test_case_equal_after_renaming():
     assert differences(TOP_CASE, DECK_CASE) == []
     assert missing_probes(DECK_CASE) == []
+    assert missing_probes(DECK_CASE, BREAKS, "l") == []
 
 
 def test_case_without_renaming_differs():
@@ -207,7 +220,14 @@ def test_case_missing_and_extra_instances():
 
 
 def test_case_missing_probe():
-    assert missing_probes(DECK_CASE.replace("vcmi cmo cmi", "vcmi cmo cmx")) == [("cmo", "cmi")]
+    assert missing_probes(DECK_CASE.replace("vcmi cmo cmp", "vcmi cmo cmx")) == [("cmo", "cmp")]
+
+
+def test_case_missing_break():
+    d = DECK_CASE.replace("lbcm cmp cmi", "lbcm cmp cmx")
+    assert missing_probes(d, BREAKS, "l") == [("cmp", "cmi")]
+    # a probe source is no break
+    assert missing_probes(d.replace("lbgp vgp", "vbgp vgp"), BREAKS, "l") == [("vgp", "ogp"), ("cmp", "cmi")]
 
 
 @pytest.mark.parametrize("bad", [

@@ -15,8 +15,11 @@ iiref vdd iref {iref}
 rref vdd iref 20meg
 cref vdd iref 0.5p
 xdut inp inn outp outn vocm iref bw10 cal vdd 0 giasdc
-* Operating point: the OTA's start-up detector (st, stb, st2) is a two-state node; at ss,
-* 0 C the op found no solution without a hint (sfdr run of the sign-off run), so the
-* state of operation is given as a nodeset (start-up released). The start-up itself is
-* shown by the startup bench, which starts from 0 V everywhere.
-.nodeset v(xdut.xota.st)=0 v(xdut.xota.stb)={vdd} v(xdut.xota.st2)=0
+* Operating point: the OTA has no two-state node (its start-up is a permanent sink on each
+* first-stage output, design-notes.md note 11). The nodeset below only seeds the op with
+* the outputs at vdd/2: without it ngspice reached the op of the extracted core through
+* gmin and source stepping (47 s against 28 s for one run of the cm bench at tt). Every
+* bench but startup then checks, before it measures, that the stage holds its operating
+* state (lib/opstate.ctl: output CM near vocm and the input pair's tail up, over a window
+* of a transient), whatever the op did.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}

@@ -5,8 +5,9 @@ made them; "dev run" means a plain ngspice deck run by hand during design, not a
 the project: in notes 1 to 4 on the OTA schematic at tt (1.2 V, 27 C) with ideal resistors
 and capacitors standing in for the MFB network, from note 6 on with the project's own
 netlists and kit models at the corner named.
-All figures here come from the schematic (xschem leaf cells, estimated wire loads); no
-layout exists yet. Bench figures name the bench and corner of the `signoff sim` or
+Notes 1 to 10 come from the schematic (xschem leaf cells, estimated wire loads), from
+before the core was drawn; from note 11 on each figure says whether it comes from the
+schematic or from the extracted core (layout/giasdc_ota.tcl, capacitance only). Bench figures name the bench and corner of the `signoff sim` or
 `signoff run` that printed them.
 
 ## 1. First OTA latched with both outputs at 0 V (start-up)
@@ -157,3 +158,102 @@ layout exists yet. Bench figures name the bench and corner of the `signoff sim` 
   the calibration rule's .ac runs only, in sfdr and overload. Reruns (`signoff sim`,
   schematic): sfdr 49.18 to 51.78 dBc at ss, 57.26 to 57.74 at ff; overload_recover
   781 ns at ss, 656 ns at ff; pm_cm 46.8 to 49.2 deg at ff, 51.6 to 54.2 at ss.
+
+## 11. The common-mode loop relaxed on mismatched dies; the start-up detector fired in operation
+
+- Seen (review of the first cut, offset bench's set-up, 30 fixed-seed mismatch samples): at
+  tt one die of 30 relaxed at about 20 MHz, the start-up node st2 firing and the output CM
+  swinging -233 to +570 mV about vocm; at ss, 1.08 V, 0 C six dies lifted st2 above 0.4 V;
+  the CM's 3 sigma reached about 90 mV (20 MHz mode) and 280 mV (10 MHz mode).
+- Cause: the CMFB had little gain at DC. Its degenerated error pair (58 kohm, about 16 uS
+  into the diode, 48 uS at the loads) turned 1 uA of mirror error per side into about
+  20 mV of output CM, and a positive CM loop through the input pair's tail (note 9)
+  took a further part of the loop gain. The start-up detector released only about 60 mV
+  under vocm, inside that spread, so on some dies it acted in operation, pulled the
+  first-stage outputs down, lifted the CM and let go again: a relaxation oscillation.
+- Fix:
+  - a second, slow CMFB path in parallel with the fast one: an undegenerated pair
+    (W/L 40/1 um, 32 uA tail) whose vcms input is low-passed at about 100 kHz (rhigh
+    0.5 x 150 um, about 440 kohm, with 3.75 pF of cap_cmim), feeding the same diode.
+    Below about 1 MHz it gives about four times the fast path's Gm (about 0.2 mS against
+    45 uS into the diode), so the mirror errors move the CM by a few mV; above, the fast
+    path alone sets the CM crossing, as before. The fast path's degeneration went from 58
+    to 16 kohm (RDG 1 x 60 um), since it no longer has to hold the DC level.
+  - the start-up detector (MSP, MSK, MSF, MSA, two inverters, MS1, MS2) is gone. In its
+    place each first-stage output has a permanent NMOS sink of about 1 uA (W/L 1/8 um on
+    ibn). With the outputs low the CMFB turns the loads off, the sinks pull the
+    first-stage outputs down and the second stage on; there is no two-state node left,
+    nothing switches in operation, and so no start-up threshold to keep clear of the CM
+    spread. The 1 uA is about 2 % of the load current and the slow path takes it up.
+  - mirror ratios on whole units: loads 6 units, CMFB diode 4 units (16 uA fast + 16 uA
+    slow), fast tails 2 units each, slow tail 4 units.
+- Dev runs (plain ngspice decks, the stage with its bench models as in the offset bench,
+  ADC front ends held in track, transient 3 us from the operating point, output CM
+  averaged over 1.5 to 3 us, 30 fixed seeds of the kit's mismatch models; schematic):
+  CM mean and sigma in mV, 20 MHz mode: tt 27 C 1.9 / 2.45, tt 85 C 2.8 / 2.6,
+  ss 1.08 V 0 C 0.6 / 2.4, ss 85 C 1.2 / 2.7, ff 85 C 4.1 / 2.6; 10 MHz mode (iref 4 uA):
+  tt 0 C 1.1 / 2.3, tt 85 C 1.9 / 2.5, ss 0 C 0.4 / 2.3, ss 85 C 0.8 / 2.5. Worst 3-sigma
+  bound 11.9 mV (ff 85 C); no die moved its CM by more than 1 uV peak-to-peak over the
+  window. The project rows cm_rest, cm_rest_10m and cm_relax hold this on the cm bench
+  (samples = 30, tt and ss, 0 and 85 C). On the extracted core (`signoff sim ... cm
+  --corner tt --samples 30`): cm_rest_mv -1.4 to 8.4 mV (sigma 2.2), cm_rest_10m_mv -2.3
+  to 7.4 mV, cm_pp_mv under 3 uV on every die.
+- Cost: 32 uA more in the slow path; power 0.932 mW at tt (power bench, schematic), was
+  0.891. Start-up is slower, since the slow path's 100 kHz filter must settle: settle_us
+  1.1 to 2.9 us (was 0.006), settle_gnd_us 1.7 to 7.9 us, settle_low_us 1.5 to 3.2 us
+  (startup bench, schematic, tt, ss, ff at 0 and 85 C; rows at most 10 us).
+
+## 12. DR-3 not met: the CM probe reads the CMFB loop against a positive loop through the tail
+
+The design review's DR-3 asks that the CM loop gain read at the probe (cmfb_o -> cmfb_i)
+lie within 3 dB of the CMFB loop alone (OTA gates held) and that the latter be at least
+30 dB at 1 kHz. With both inputs AC-coupled, the MFB ties the OTA's input CM to its output
+CM at DC (beta 1), so the rest of the circuit, with the probe open, is a CM loop of gain
+B = (g_tail / 2) Z_o1,cm A2,cm through the input pair's tail (g_tail: the tail's output
+conductance; Z_o1,cm: the first stage's CM impedance with the loads held; A2,cm: the second
+stage's CM gain). The probe reads A / (1 - B), so DR-3 needs |B| under about 0.29 (-10.7 dB)
+at every corner. The present stage has B about +30 dB (33 x). Figures below: dev runs, tt
+27 C, 20 MHz mode, schematic, 1 kHz, A with the OTA gates held by an L/C break, B with the
+CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an L/C break.
+
+- Attempt 1, a longer tail (its reference alike): tail units 2/1 um -> 4/2, 8/4, 16/8 um
+  (W/L kept): B 30.6 -> 28.8, 27.1, 25.4 dB. The kit's long-channel NMOS keeps much of
+  its output conductance (26 uS at L = 8 um and 107 uA against 48 uS at L = 1 um), and a
+  cascode does not fit: the tail has 131 mV at the signal's trough at ss, 1.08 V, 0 C
+  (sfdr bench), 65 mV in the 2x overload.
+- Attempt 2, a replica-biased tail: the tail's gate from a replica branch (one or three
+  tail units under two small copies of the input devices, gates on vip and vin, fed from
+  ibp), so that the tail current follows a replica at the same drain voltage. At tt 27 C
+  B fell to -22.6 dB, but it is a cancellation of two near-equal conductances: over tt,
+  ss, ff at 0 and 85 C in both modes B ran from -12 to +24 dB, and with the replica at
+  M1's current density (W 15 um) +13.8 dB at tt. Not robust; not kept.
+- Attempt 3, a CM-diode part in the first-stage loads: two of the six load units per side
+  with their gates on the average of o1n and o1p (two rhigh resistors of about 300 kohm,
+  5 x 5 um caps across): B fell to +7.7 dB only, the CMFB alone to 27.6 dB (under 30),
+  the output CM sat 45 mV off vocm, and the operating point found a second state with
+  both outputs at 0 V (the diode part is a fixed load part, note 1). Four of six units:
+  the CM 404 mV off. Not kept.
+- Analysis: B / A = g_tail / (2 Gm_cmfb) for any CMFB that acts on the first-stage loads,
+  so |B| <= 0.29 with A >= 30 dB needs g_tail / 2 Z_o1,cm A2,cm <= 0.29 independently of
+  the CMFB: with Z_o1,cm A2,cm = 1.6 Mohm that is g_tail <= 0.36 uS, a hundred times under
+  a simple tail, which only a cascode (no headroom here) or an unbroken second CM loop of
+  its own at the first stage (a nested CMFB, a change of the core's architecture) gives.
+- State: the row dr3_probe stays in signoff/pending with its best figure; the CM loop's
+  stability is still read at the probe (pm_cm), where the positive loop is part of what
+  the probe sees.
+
+## 13. CM phase margin about 50 deg after note 11; what moves it and what does not
+
+- Seen (stab bench, schematic, after note 11 with the fast path's degeneration still at 58
+  kohm and 12 x 12 um across each sensing resistor): pm_cm_deg 50.05 deg at tt, 0 C.
+- Tried (stab, ff, 0 C, the least corner, schematic), degeneration RDG / Ccm / other:
+  16 kohm (60 um) / 16 x 16 um: 50.5 deg; 10 kohm / 20 x 20: 49.6; 26 kohm / 16 x 16:
+  50.0; 16 kohm / 16 x 16 with the slow filter twice as slow (RLP 300 um): 50.3; the same
+  with a 780 ohm nulling resistor (RZ 3 um, was 2 um): 51.1; 16 kohm / 20 x 20: 50.9;
+  16 kohm / 20 x 20 with RZ 3 um: 51.5 deg (kept). The margin hardly follows the CM
+  crossing (25 to 47 MHz over these runs): the probe reads the CMFB loop against the tail
+  loop of note 12, whose phase turns through the crossing region, and a pair of poles
+  near 100 MHz sets the ceiling.
+- Now (extracted core, stab bench, ff, 0 C): 51.1 deg; project row pm_cm_50 (50 deg)
+  holds it with little margin. The next step is the one of note 12 (a core without the
+  tail loop).
