@@ -257,3 +257,26 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
 - Now (extracted core, stab bench, ff, 0 C): 51.1 deg; project row pm_cm_50 (50 deg)
   holds it with little margin. The next step is the one of note 12 (a core without the
   tail loop).
+
+## 14. Area: the coupling capacitors hold nine tenths of the stage
+
+- Tally (device footprints from the netlists of the leaves, the kit's PCell outlines: MIM
+  with its Metal5 enclosure, rppd and rhigh with their contact heads, MOS with their
+  diffusion; no routing or spacing; schematic): giasdc_mfb 0.0999 mm2 (MIM 0.0996, of it
+  the two Cc 0.093), mode bank 0.0032, cal bank 0.0014, giasdc_ota 0.0055, giasdc_bias
+  under 0.0001; in all 0.110 mm2, 0.108 of it MIM. The drawn core giasdc_ota is 79.9 x
+  159.1 um = 0.0127 mm2 with its routing (docs/layout.md). The plan budgeted about
+  0.07 mm2 of MIM; the published 40 nm stage is 0.014 mm2 (its Cc is 24 pF of MOM, against
+  70 pF of MIM here, sized from R1 for the 0.5 MHz high-pass with both inputs coupled,
+  note 5).
+- What the area buys (noise and ac benches, schematic, tt 27 C and ss 85 C, the stage of
+  commit c717763 with the MFB's R1, R2, R3 times k and Cc, C1, C2 and both banks' C over
+  k, so every corner stays where it is): vn_in_uvrms 93.7 / 114.0 uV at k = 1 (tt / ss
+  85 C), 100.8 / 122.4 at k = 1.2, 107.5 / 130.3 at k = 1.4; gain_2m_db, fc_lp_mhz and
+  fc_hp_khz moved by under 0.1 dB, 1 % and 0.3 %. A fit at tt, vn^2 = 1857 + 6925 k
+  (uV^2), gives the resistors' share of the noise power as about 79 %.
+- Rule: the MFB changes for area only where every noise and gain row keeps 15 % of
+  margin at every corner. k = 1.2 leaves 13.8 % on the stretch row noise_typ (117 uV at
+  tt) and k = 1.4 8 %; the fit allows k up to about 1.16 (99.5 uV at tt), which would
+  save about 14 % of the MFB's MIM (0.014 mm2). Not changed in this revision: the stage
+  was re-verified with the present MFB; the k = 1.15 step is left for the next one.
