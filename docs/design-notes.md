@@ -273,7 +273,8 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   commit c717763 with the MFB's R1, R2, R3 times k and Cc, C1, C2 and both banks' C over
   k, so every corner stays where it is): vn_in_uvrms 93.7 / 114.0 uV at k = 1 (tt / ss
   85 C), 100.8 / 122.4 at k = 1.2, 107.5 / 130.3 at k = 1.4; gain_2m_db, fc_lp_mhz and
-  fc_hp_khz moved by under 0.1 dB, 1 % and 0.3 %. A fit at tt, vn^2 = 1857 + 6925 k
+  fc_hp_khz moved by under 0.1 dB, 1 % and 0.3 %. At k = 1.4 dgain_inn1k_db moves from -0.41 to
+  -0.30 dB, the edge of the DR-1 row, whose computed value follows R1. A fit at tt, vn^2 = 1857 + 6925 k
   (uV^2), gives the resistors' share of the noise power as about 79 %.
 - Rule: the MFB changes for area only where every noise and gain row keeps 15 % of
   margin at every corner. k = 1.2 leaves 13.8 % on the stretch row noise_typ (117 uV at
