@@ -39,8 +39,9 @@ the corners tt (1.2 V, 27 C), ss (1.08 V, 0 C, slow passives) and ff (1.32 V, 85
 passives), each with the row's `at` points, offset from 30 fixed-seed mismatch samples at
 tt, all from the schematic. It describes the stage before the OTA's CMFB was reworked
 (two paths, no start-up detector: docs/design-notes.md, notes 11 to 13) and before the
-core was drawn. Since then every bench simulates giasdc_ota extracted from its layout;
-the reruns read so far (`signoff sim`): on the reworked OTA's schematic at tt, gain, fc,
+core was drawn. The drawn core is judged alone in signoff/giasdc_ota.toml; the stage's
+benches still simulate its schematic (signoff/pending, row `extracted_core`). The reruns
+read so far (`signoff sim`): on the reworked OTA's schematic at tt, gain, fc,
 noise, func, sfdr and overload within 0.03 dB, 0.1 MHz, 0.2 uV, 1 mV, 0.7 dB and 1 ns of
 the table, power 0.932 mW; on the extracted core, pm_cm_deg 51.1 to 58.2 deg and
 pm_dm_deg 93.8 to 108.5 deg over tt, ss and ff, offset 3-sigma band -2.63 to 2.50 mV at

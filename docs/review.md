@@ -27,7 +27,7 @@ come is said.
 | id | finding | test or run | figure now |
 |---|---|---|---|
 | FC-1 | the common-mode loop failed on mismatched dies: at tt one die of 30 relaxed at about 20 MHz with the start-up detector firing, six of 30 lifted it at ss; CM 3 sigma about 90 mV (20 MHz mode) and 280 mV (10 MHz mode) | the OTA's CMFB has a slow, undegenerated path for its DC level and no start-up detector (a permanent 1 uA sink on each first-stage output): design-notes.md, note 11. The project bench `cm` (stage at rest, both modes, 30 fixed-seed samples) and rows `cm_rest`, `cm_rest_10m` (within 20 mV of vocm, 3 sigma about the mean) and `cm_relax` (peak-to-peak under 10 mV on every die), at tt and ss, 0 and 85 C. No start-up margin row: no start-up path switches in operation | extracted core, tt, 0 and 85 C, 30 samples: cm_rest_mv -1.4 to 8.4 mV (3 sigma band -3.5 to 10.9 mV), cm_rest_10m_mv -2.3 to 7.4 mV (band -4.2 to 10.2 mV), cm_pp_mv under 3 uV on every die; schematic dev runs at ss 1.08 V, 0 and 85 C, both modes: mean 0.4 to 1.2 mV, sigma 2.3 to 2.7 mV (design-notes.md, note 11) |
-| FC-2 | the benches' operating state rested on a .nodeset and on ngspice's transient fallback | benches/lib/opstate.ctl, run by every bench but startup before it measures: output CM within 40 mV of vocm and the input pair's tail above 50 mV over a window of a transient, else the bench exits non-zero; the .op benches (ac, noise, stab) check that their op equals that transient's first point. The stage has no two-state node left; the shared nodeset only seeds the outputs at vdd/2 | every bench of the run below passed its check at every corner; the offset bench's 30 dies all hold their CM within the band (offset bench, extracted core, tt, 30 samples: every die passed the check; vos_out_mv -2.13 to 1.46 mV, 3 sigma band -2.63 to 2.50 mV) |
+| FC-2 | the benches' operating state rested on a .nodeset and on ngspice's transient fallback | benches/lib/opstate.ctl, run by every bench but startup before it measures: output CM within 40 mV of vocm and the input pair's tail above 50 mV over a window of a transient, else the bench exits non-zero; the .op benches (ac, noise, stab) check that their op equals that transient's first point. The stage has no two-state node left; the shared nodeset only seeds the outputs at vdd/2 | the stab runs at tt, ss and ff and the cm runs named below passed their checks; the offset bench's 30 dies all hold their CM within the band (offset bench, extracted core, tt, 30 samples: every die passed the check; vos_out_mv -2.13 to 1.46 mV, 3 sigma band -2.63 to 2.50 mV) |
 | FC-3 | area: each Cc is 11 cap_cmim units of 65 x 65 um; no row holds area | a device-area tally by block and a study of scaling the MFB's resistors up and its capacitors down (design-notes.md, note 14; README, "Area") | 0.110 mm2 of device footprint, 0.108 mm2 of it MIM (0.093 mm2 the two Cc); the drawn core 0.0127 mm2; scaling by 1.2 would cost 7.6 % noise at tt and leave the stretch noise row 13.8 % of margin, under the 15 % asked, so the MFB is unchanged |
 | FC-4 | one bench model in one place | the held track switch's gate tie is one subcircuit (bench_trktie in benches/lib/adcfe.spice) used by ac, noise, stab, offset, cm, sfdr and overload; the post scripts share benches/post/datfile.py, their tests tests/helpers.py | `duplicates --change` lists no shared run in benches/ or tests/; pytest passes |
 
