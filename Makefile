@@ -1,6 +1,10 @@
 # giasdc: build, main job and tests.
 #   make netlist   xschem leaf cells -> build/netlist/CELL.spice
 #   make layout    the drawn core giasdc_ota (Magic script) -> build/layout/giasdc_ota.gds
+#   make extracted its extracted netlist, parallel units merged -> build/extracted/
+#   make flow      giasdc_cfg through the stock OpenROAD flow -> build/flow/ (netlist, odb, spef,
+#                  timing_slow/fast.rpt)
+#   make flow-spice build/flow/giasdc_cfg.spice, the routed gate netlist on the kit's cells
 #   make sim       the main job: the func bench at typical, prints the differential output swing
 #   make test      pytest on the project's measurement code, then `signoff run` on every
 #                  configuration in signoff/ (only SIGNOFF PASS is signed off)
@@ -19,13 +23,13 @@ netlist: $(NETLISTS)
 $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym tools/netlist.sh
 	sh tools/netlist.sh $* $(NETDIR)
 
-sim: netlist layout
+sim: netlist extracted
 	signoff sim signoff/giasdc.toml func --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist extracted flow-spice
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
@@ -57,7 +61,7 @@ CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CRO
 
 .PHONY: crossings crossings-runs
 
-crossings: netlist layout
+crossings: netlist extracted
 	rm -rf $(CROSS_DIR)
 	$(MAKE) --no-print-directory -j 2 crossings-runs
 	$(PYTHON) tools/crossings_table.py --config $(CROSS_CONFIG) --out docs/crossings.md $(CROSS_RUNS:.run=)
@@ -92,3 +96,16 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py
+
+# The netlist that the stage's benches simulate for giasdc_ota (signoff/giasdc.toml, key
+# extracted): signoff's own extraction of the drawn core (Magic, capacitance), with its
+# parallel unit transistors merged into m by layout/merge_units.py (221 transistors become
+# 22; the same currents and charges, about four times faster transients: docs/design-notes.md,
+# note 15). signoff run checks that it matches the schematic and holds Magic's capacitance.
+.PHONY: extracted
+extracted: layout $(NETDIR)/giasdc_ota.spice
+	PDK=ihp-sg13g2 signoff extract signoff/giasdc_ota.toml giasdc_ota
+	$(PYTHON) layout/merge_units.py build/extracted/giasdc_ota.spice build/extracted/giasdc_ota_merged.spice
+
+# giasdc_cfg: the configuration register's flow (keeps this file's default goal)
+include flow/flow.mk

@@ -23,7 +23,11 @@
 * after the ramp), prints "NAME = failed" and the script exits 1, which fails the
 * bench and its row.
 * Time step: at most 1 ns (tran 1n); in a dev run (tt 27 C, 4 us) the end-of-track
-* reads agreed with a 100 ps run within 0.1 mV.
+* reads agreed with a 100 ps run within 0.1 mV. The clock edges set the step (tran 2.5n
+* and 5n took as long). reltol = 1e-3 here, where the other benches use 1e-4: it halves
+* the run, and against 1e-4 (extracted core, ss 1.08 V 0 C, all three runs) it gave the
+* same settle_us, settle_gnd_us and settle_low_us (3.106, 8.081, 3.456 us) with the
+* end-of-track reads within 3.1 mV (design-notes.md, note 15).
 *
 * Bench models as in lib/stage.spice, with every source ramped: vdd, the stiff
 * vcm = vdd/2 and iref are PWL ramps from 0 at t = 0 to their final value at 1 us
@@ -69,7 +73,7 @@ xclk trk rst trkb rstb vdd 0 bench_clk
 xsp outp csp vcm trk rst trkb rstb vdd 0 bench_sampler
 xsn outn csn vcm trk rst trkb rstb vdd 0 bench_sampler
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn) v(vocm)

@@ -1,0 +1,4 @@
+# Global routing of giasdc_cfg's flow: the platform's fastroute.tcl with a layer
+# adjustment of 0.3 in place of 0.05 (less capacity promised to the detailed router).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

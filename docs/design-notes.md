@@ -281,3 +281,40 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   tt) and k = 1.4 8 %; the fit allows k up to about 1.16 (99.5 uV at tt), which would
   save about 14 % of the MFB's MIM (0.014 mm2). Not changed in this revision: the stage
   was re-verified with the present MFB; the k = 1.15 step is left for the next one.
+
+## 15. The extracted core made the stage's transients about three times slower
+
+- Failure: with giasdc_ota's layout key in signoff/giasdc.toml, a whole `.ci/run` (clean
+  clone of commit 1f825d3) ran past 85 minutes: one run of the startup bench (three 12 us
+  transients with the ADC front ends clocked) took about 40 CPU-minutes on the extracted
+  core, against about 11 on the schematic.
+- Cause: Magic extracts every finger and every unit of the drawn core as a transistor of
+  its own (221 of them, 57 of them dummies with all four terminals on one rail), where the
+  schematic has 22 instances with ng and m; ngspice evaluates the PSP model once for each.
+  The 342 wiring capacitors are not the cost.
+- Fix: `make extracted` takes signoff's own extraction (`signoff extract`) and merges the
+  units that are in parallel (same model, gate, bulk, drain/source pair, w and l) into one
+  instance with m = N and the units' mean junction areas and perimeters on each terminal
+  (layout/merge_units.py, with tests/test_merge_units.py); a dummy with all four terminals
+  on one net is dropped (no voltage across it, so no current and no charge). Every wiring
+  capacitor stays. signoff/giasdc.toml names that netlist as the cell's `extracted`, and
+  signoff run matches it against the schematic. Comparison, same decks (signoff's run.sp
+  of the startup bench, first transient only, tt 1.2 V 0 C; and the stab bench at tt 0 and
+  85 C): Magic's netlist 564 s, merged 212 s, schematic 199 s for the transient; the
+  outputs read at the ends of the track phases within 26 uV of Magic's netlist over the
+  whole 12 us, settle_us 2.156 us for both (2.106 on the schematic); stab: pm_dm 95.547
+  against 95.549 deg, pm_cm 52.959 both, ugf_dm 72.231 against 72.227 MHz, lg_cmfb
+  55.052 dB both.
+- Mismatch on the merged netlist: the kit scales delvto and factuo with 1/sqrt(m w l), so
+  N units merged draw the same spread as N units apart; the small width and length draws
+  (4 nm and 2 nm) are drawn once for the merged instance rather than averaged over its
+  units, which makes the merged netlist's mismatch slightly pessimistic (as the
+  schematic's m is).
+- The startup bench's time step: `tran 2.5n` and `tran 5n` took the same time as `tran 1n`
+  (205 and 206 s against 212 s), so the step is set by the clock edges, not by the step
+  limit. reltol = 1e-3 in place of 1e-4 halved it (112 s); see the comparison below.
+  Against reltol = 1e-4, same deck and netlist (merged extracted core), ss 1.08 V 0 C, all
+  three runs of the bench: settle_us 3.106, settle_gnd_us 8.081 and settle_low_us 3.456 us
+  with both; the end-of-track reads within 1.5, 3.1 and 0.5 mV over the runs (the 3.1 mV in
+  the gnd run's slow tail, inside the 20 mV band); 98 s against 214 s for the first run.
+  So the startup bench runs at reltol = 1e-3; the other benches keep 1e-4.
