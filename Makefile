@@ -41,7 +41,7 @@ clean:
 # specification's ranges allow beyond the three of the locked file, from
 # signoff/crossings/giasdc_crossings.toml; writes docs/crossings.md.
 #   make crossings   one `signoff sim CONFIG BENCH --corner C` for each bench and corner
-#                    (the rows' own `at` points), two simulations at a time; each leaves
+#                    (the rows' own `at` points), CROSS_JOBS (2) simulations at a time; each leaves
 #                    build/crossings/BENCH.CORNER/ (signoff's folder), .log (its output)
 #                    and .run (command, commit, exit status, times). The table keeps
 #                    missed rows and failed runs; the target fails when a run gave no figures.
@@ -57,18 +57,20 @@ CROSS_FLAGS_cm := --samples 0 --at temp=0,85
 # extracted, one startup transient takes about 25 min in place of about 5)
 CROSS_SIM_FLAGS ?=
 CROSS_DIR     := build/crossings
+# signoff sims at a time (each one simulation at a time)
+CROSS_JOBS    ?= 2
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CROSS_DIR)/$(b).$(c).run))
 
 .PHONY: crossings crossings-runs
 
 crossings: netlist extracted
 	rm -rf $(CROSS_DIR)
-	$(MAKE) --no-print-directory -j 2 crossings-runs
-	$(PYTHON) tools/crossings_table.py --config $(CROSS_CONFIG) --out docs/crossings.md $(CROSS_RUNS:.run=)
+	$(MAKE) --no-print-directory -j $(CROSS_JOBS) crossings-runs
+	$(PYTHON) tools/crossings_table.py --config $(CROSS_CONFIG) --jobs $(CROSS_JOBS) --out docs/crossings.md $(CROSS_RUNS:.run=)
 
 crossings-runs: $(CROSS_RUNS)
 
-# one simulation at a time inside each signoff sim (-j 1); make -j 2 runs two of them
+# one simulation at a time inside each signoff sim (-j 1); make -j CROSS_JOBS runs that many
 $(CROSS_DIR)/%.run:
 	@mkdir -p $(CROSS_DIR)
 	@b=$(basename $*); c=$(patsubst .%,%,$(suffix $*)); \
@@ -109,3 +111,4 @@ extracted: layout $(NETDIR)/giasdc_ota.spice
 
 # giasdc_cfg: the configuration register's flow (keeps this file's default goal)
 include flow/flow.mk
+

@@ -318,3 +318,29 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   with both; the end-of-track reads within 1.5, 3.1 and 0.5 mV over the runs (the 3.1 mV in
   the gnd run's slow tail, inside the 20 mV band); 98 s against 214 s for the first run.
   So the startup bench runs at reltol = 1e-3; the other benches keep 1e-4.
+
+## 16. SFDR margin at ss 85 C stays about 4.7 dB; its HD2 is not set by the tail
+
+- Seen (sfdr bench, merged extracted core, ss 1.08 V): sfdr_dbc 49.65 at 85 C (HD2 -49.65,
+  HD3 -52.6 dBc, tail_vds_min 172 mV) and 51.28 at 0 C (tail 128 mV); on the schematic at
+  ss 85 C, 50.08. The row asks 45; the first cut had 49.2 there. The overload bench's tail
+  at ss is now 103 mV (65 mV in the first cut).
+- Tried (schematic, ss 85 C, same bench): the input pair at L = 0.5 um in place of 1 um
+  (lower Vgs, more tail headroom): 49.32 dBc, the tail's minimum 167 mV against 169 mV;
+  a tail of 4/2 um units in place of 2/1 um (higher output resistance): the output CM
+  moved 77 to 125 mV off vocm (the mirror's reference stayed 2/1 um) and the operating-
+  state check stopped the run. The tail's headroom does not set the HD2: it moved neither
+  way with it.
+- Traced so far (the sfdr bench's deck at ss 85 C, merged extracted core, writing the
+  continuous outputs too; 128-point FFT at the held samples' instants): the continuous
+  differential output v(outp, outn) has HD2 -49.45 dBc at the sampling instant (end of
+  track) and -51.0 dBc at mid-hold, the held samples -49.65: the sampler's hold adds
+  nothing, and the stage's output itself carries the HD2, raised by the track phase's
+  charge kicks. The output common mode carries the fundamental 28.7 dB under the
+  differential signal (the single-ended drive excites the CM loop, whose gain at 6 MHz
+  is small) with its own 2nd harmonic; the OTA's inputs vgp and vgn show HD2 of -48 and
+  -42 dBc: the halves are driven unequally and the CM and DM swings mix.
+- Not changed: the row is met by 4.65 dB at its worst; the mixing of the CM swing into
+  the DM output has not been traced to a device. Next: the CM loop gain at 6 MHz (the
+  fast CMFB path's degeneration) and the first stage's CM-to-DM mixing, with the sfdr
+  bench at ss 85 C.

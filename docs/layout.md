@@ -109,3 +109,13 @@ and cmfb_o, 91 and 84 fF, and on the first-stage outputs o1n and o1p, 69 and 66 
 the junction areas of the drawn fingers. The schematic names the finger counts that are
 drawn (M1/M2 16 fingers, M11/M12 and M21/M22 8, M6P/M6N 8), so the operating points agree:
 the output common-mode error is the same on both to 0.01 mV.
+
+## In the stage
+
+signoff/giasdc.toml simulates the stage with this core extracted: `make extracted` takes
+signoff's own extraction (`signoff extract signoff/giasdc_ota.toml giasdc_ota`, Magic,
+capacitance) and merges its parallel unit transistors into instances with m
+(layout/merge_units.py: 221 transistors, 57 of them rail-tied dummies, become 22; every
+wiring capacitor stays), which cuts the stage's transients to about the schematic's time
+(design-notes.md, note 15, with the comparison against the unmerged netlist). signoff run
+matches that netlist against the schematic before it simulates it.
