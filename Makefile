@@ -5,6 +5,9 @@
 #   make flow      giasdc_cfg through the stock OpenROAD flow -> build/flow/ (netlist, odb, spef,
 #                  timing_slow/fast.rpt)
 #   make flow-spice build/flow/giasdc_cfg.spice, the routed gate netlist on the kit's cells
+#   make datasheet benches/curves.sp at tt, ss, ff (0, 27, 85 C) -> docs/img/curves_*.png and
+#                  the figures in docs/datasheet.md (outside CI, about 1 min)
+#   make datasheet-table RUN="..." fills docs/datasheet.md's table of rows from a whole run
 #   make sim       the main job: the func bench at typical, prints the differential output swing
 #   make test      pytest on the project's measurement code, then `signoff run` on every
 #                  configuration in signoff/ (only SIGNOFF PASS is signed off)
@@ -112,3 +115,5 @@ extracted: layout $(NETDIR)/giasdc_ota.spice
 # giasdc_cfg: the configuration register's flow (keeps this file's default goal)
 include flow/flow.mk
 
+# the datasheet's curves and its tables (outside CI): datasheet.mk
+include datasheet.mk

@@ -7,6 +7,7 @@
 *                  at the run's process, supply and passives and at 27 C, 20 MHz mode
 *                  (bw10 = 0, iref 8 uA), cal = 0 and cal = 1 are simulated and the bit
 *                  whose -3 dB corner lies nearer 20 MHz on a log scale is kept
+*                  (lib/calrule.ctl, shared with noise, func and cfg)
 *   then at the run's own temperature, with that bit:
 *   gain_2m_db     differential gain v(outp,outn)/v(sig) at 2 MHz, 20 MHz mode
 *   fc_lp_mhz      low-pass -3 dB corner, 20 MHz mode: the first frequency above 2 MHz
@@ -151,53 +152,16 @@ foreach pass 1 2 3 4 5
   end
 
   ac dec 200 10k 300meg
-  let npt = 0
-  let npt = length(frequency)
-  if npt < 10
+  * gain at 2 MHz and both -3 dB corners, the rule's own measurement (lib/calrule.ctl)
+  calrule.ctl corner
+  if cr_npt < 10
     echo "ERROR: pass $pass: the ac analysis failed"
     set ac_fail = 1
     break
   end
-  let f = real(frequency)
-  let gdb = db((v(outp) - v(outn)) / v(sig))
-
-  * gain at 2 MHz: between the last point below and the first point at or above it
-  let i2 = 0
-  let k = 1
-  while k < npt
-    if f[k] >= 2e6
-      let i2 = k
-      break
-    end
-    let k = k + 1
-  end
-  let x = ln(2e6 / f[i2-1]) / ln(f[i2] / f[i2-1])
-  let g2 = gdb[i2-1] + x * (gdb[i2] - gdb[i2-1])
-  let thr = g2 - 3
-
-  * low-pass corner: first fall through thr above 2 MHz
-  let flp = 0
-  let k = i2
-  while k < npt
-    if gdb[k] < thr
-      let x = (gdb[k-1] - thr) / (gdb[k-1] - gdb[k])
-      let flp = f[k-1] * exp(x * ln(f[k] / f[k-1]))
-      break
-    end
-    let k = k + 1
-  end
-
-  * high-pass corner: first fall through thr below 2 MHz, searching downward
-  let fhp = 0
-  let k = i2 - 1
-  while k > 0
-    if gdb[k-1] < thr
-      let x = (gdb[k] - thr) / (gdb[k] - gdb[k-1])
-      let fhp = f[k] * exp(-x * ln(f[k] / f[k-1]))
-      break
-    end
-    let k = k - 1
-  end
+  let g2 = cr_g2
+  let flp = cr_flp
+  let fhp = cr_fhp
 
   let flp_mhz = flp / 1e6
   let fhp_khz = fhp / 1e3
@@ -220,13 +184,7 @@ foreach pass 1 2 3 4 5
       break
     end
     echo "fc_cal1_27c_mhz = $&flp_mhz"
-    let d0 = abs(ln($fc_cal0 / 20e6))
-    let d1 = abs(ln(flp / 20e6))
-    if d1 < d0
-      set cal_bit = 1
-    else
-      set cal_bit = 0
-    end
+    calrule.ctl choose $fc_cal0 $&flp
     echo "cal_bit = $cal_bit"
   end
 

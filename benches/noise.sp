@@ -5,6 +5,7 @@
 *                  benches/ac.sp: at the run's process, supply and passives and at 27 C,
 *                  20 MHz mode, cal = 0 and cal = 1 are simulated (.ac) and the bit whose
 *                  low-pass -3 dB corner lies nearer 20 MHz on a log scale is kept
+*                  (lib/calrule.ctl, shared with ac, func and cfg)
 *   vn_in_uvrms    input-referred noise integrated from 0.5 to 20 MHz, in uVrms: the
 *                  square root of the integral of inoise_spectrum^2 (ngspice's input-
 *                  referred density, onoise/|H|), from .noise at the run's own temperature
@@ -131,39 +132,16 @@ foreach pass 1 2 3
   end
 
   if $pass < 3
-    * the rule's .ac: low-pass -3 dB corner above 2 MHz, as in benches/ac.sp
+    * the rule's .ac: low-pass -3 dB corner above 2 MHz (lib/calrule.ctl, as benches/ac.sp)
     ac dec 200 10k 300meg
-    let npt = 0
-    let npt = length(frequency)
-    if npt < 10
+    calrule.ctl corner
+    if cr_npt < 10
       echo "ERROR: pass $pass: the ac analysis failed"
       set nz_fail = 1
       break
     end
-    let f = real(frequency)
-    let gdb = db((v(outp) - v(outn)) / v(sig))
-    let i2 = 0
-    let k = 1
-    while k < npt
-      if f[k] >= 2e6
-        let i2 = k
-        break
-      end
-      let k = k + 1
-    end
-    let x = ln(2e6 / f[i2-1]) / ln(f[i2] / f[i2-1])
-    let g2 = gdb[i2-1] + x * (gdb[i2] - gdb[i2-1])
-    let thr = g2 - 3
-    let flp = 0
-    let k = i2
-    while k < npt
-      if gdb[k] < thr
-        let x = (gdb[k-1] - thr) / (gdb[k-1] - gdb[k])
-        let flp = f[k-1] * exp(x * ln(f[k] / f[k-1]))
-        break
-      end
-      let k = k + 1
-    end
+    let g2 = cr_g2
+    let flp = cr_flp
     let flp_mhz = flp / 1e6
     echo "pass $pass at $tset C: gain at 2 MHz $&g2 dB, low-pass corner $&flp_mhz MHz"
     if flp <= 0
@@ -174,13 +152,7 @@ foreach pass 1 2 3
     if $pass = 1
       set fc_cal0 = $&flp
     else
-      let d0 = abs(ln($fc_cal0 / 20e6))
-      let d1 = abs(ln(flp / 20e6))
-      if d1 < d0
-        set cal_bit = 1
-      else
-        set cal_bit = 0
-      end
+      calrule.ctl choose $fc_cal0 $&flp
       echo "cal_bit = $cal_bit"
     end
   else

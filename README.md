@@ -115,9 +115,21 @@ CI runs `.ci/run`, which installs what the project uses and then calls `make tes
 
 The crossings that the specification asks for before the corners count as closed (fast
 transistors with slow passives and the reverse, fast and hot at low supply, sf and fs) are
-run outside CI by `make crossings` (signoff/crossings/giasdc_crossings.toml, about 100
-minutes on two cores), which writes docs/crossings.md. It has not yet run whole on the
-present circuit (signoff/pending, row `crossings`).
+run outside CI by `make crossings` (signoff/crossings/giasdc_crossings.toml; CROSS_JOBS
+simulations at a time), which writes docs/crossings.md. The last run (commit 587d631, the
+merged extracted core, 25 runs three at a time, 22 minutes) met every row there but the
+pending dr3_probe; dr5_mode_ratio, which holds at ss with cal = 0, reads 0.58 at the two
+crossings where the rule sets cal = 1 (signoff/pending, row `mode10_cal`).
+
+The configuration register giasdc_cfg through the kit's stock OpenROAD flow (flow/,
+about 45 s) and its gate netlist on the kit's cells for ngspice:
+
+    make flow
+    make flow-spice
+
+The datasheet's curves (outside CI; docs/datasheet.md, docs/img/curves_*.png):
+
+    make datasheet
 
 ## Sign-off
 
@@ -131,14 +143,23 @@ that all that failed is on the pending list.
 - `xschem/`: the leaf cells giasdc_ota, giasdc_bias, giasdc_mfb, giasdc_bank (schematics
   and symbols); `tools/netlist.sh` netlists them into `build/netlist/`.
 - `spice/giasdc.spice`: the top level.
-- `layout/`: `giasdc_ota.tcl`, the Magic script that draws the core, and `extblock.py`,
-  which adds the resistor layers that Magic's GDS leaves out; docs/layout.md describes it.
+- `layout/`: `giasdc_ota.tcl`, the Magic script that draws the core, `extblock.py`,
+  which adds the resistor layers that Magic's GDS leaves out, and `merge_units.py`, which
+  merges the extracted netlist's parallel units (make extracted); docs/layout.md describes them.
 - `benches/`: the ngspice decks (one per bench of the specification), their shared bench
   models in `benches/lib/`, and the measurement scripts in `benches/post/`.
 - `signoff/`: the configurations (giasdc.toml for the stage, giasdc_ota.toml for the drawn
   core alone), the locked limits' copy and the pending list; `signoff/crossings/` holds the
   crossings' configuration, which CI does not run.
-- `tests/`: pytest tests of the measurement scripts; `tests/faults/` the planted faults.
-- `docs/`: `review.md` (the design review's findings and the runs that show their fixes),
+- `rtl/giasdc_cfg.sv`: the configuration register; `tb/` its Icarus self-checking bench and
+  reset test (benches/logic.sh runs them); `flow/`: its OpenROAD flow (config.mk, SDC,
+  flow.mk; benches/flow.sh reads its reports); `tools/gates2spice.py` turns its routed
+  netlist into a subcircuit on the kit's cells.
+- `model/`: the Python model of the stage; benches/model_bench.py builds it from block
+  simulations at each corner and compares it with the stage's .noise.
+- `tests/`: pytest tests of the measurement scripts, the model and the generators;
+  `tests/faults/` the planted faults; `tests/cases/` test inputs made here.
+- `docs/`: `datasheet.md` (pins, modes, configuration sequence, area, curves, what changed
+  from 40 nm), `crossings.md` (the crossings' table), `review.md` (the design review's findings and the runs that show their fixes),
   `design-notes.md` (design failures with their cause and fix), `layout.md` (the drawn
   core).

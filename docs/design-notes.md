@@ -344,3 +344,49 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   the DM output has not been traced to a device. Next: the CM loop gain at 6 MHz (the
   fast CMFB path's degeneration) and the first stage's CM-to-DM mixing, with the sfdr
   bench at ss 85 C.
+
+## 17. The model bench's block runs: loop break, slew transient and kick time constant
+
+- Failure: in benches/model/ota.sp the operating-state check's transient ran with the
+  stage's loop already broken at the OTA gates and stopped with "timestep too small"
+  (tail node, 58 ns) on the extracted core. Fix: the check runs with the break closed
+  (1e-15 H, 1e-18 F) and the break opens only afterwards.
+- Failure: the slew transient with a 1 GH / 1 F break stopped at its first step on the
+  extracted core, and 1 mH / 1 nF took 250 s at ff in the 10 MHz mode (8745 steps in its
+  first 2 ns). Fix: 1 mH / 10 pF, 5 s, slew rates within 0.3 % of the 1 nF run.
+- Failure: the model's recovery from the sampler's charge kick first took its time
+  constant from the DM loop's crossing (3.75 ns), which gave HD3 -55 dBc and a 19 %
+  settling error a kick, against the func bench's full held amplitude. Fix: the output
+  node's own pole with Cs on it (0.79 ns on the extracted core).
+- Known limit: the model's HD3 is the slewing part only (-79 dBc at tt, model bench);
+  the sfdr bench's HD3 at tt is -58 to -60 dBc, and the worst SFDR is HD2-limited (note
+  16), which the model does not hold. The stretch row model_snr (55 dB) reads 54.7 (tt),
+  55.8 (ss), 54.0 dB (ff): the output noise folded from above the Nyquist band (about
+  510 uV at tt, 76 % of it from R2 and the OTA) is as large as the noise in band.
+- ngspice trap met: vectors named `no` and `or` are taken as keywords, and `wrdata` then
+  writes fewer columns without an error; the model's reader checks the column count.
+
+## 18. The planted fault that moves the model: both input devices narrowed was not caught
+
+- Both input devices at a quarter of their width raised noise to at most 134 uV (ss, 85 C)
+  against the 150 uV row, and no other row missed; from a sixth of the width the stage left
+  its operating state at ss (output CM -47 mV, tail 69 mV), so every bench at ss stopped with
+  an error, which signoff does not count as a catch; at an eighth, noise 139 uV at tt 85 C.
+- The planted fault is therefore M1 alone at a quarter width (tests/faults/
+  circuit_pair_m1_narrow.patch, schematic and layout table alike so that LVS matches): the
+  offset row catches it (band -96.5 to -85.2 mV, tt, 30 dies), and the model's offset and
+  noise move with it (ota_vos_mean_mv -91.4 mV, model_vn_in_uvrms 110.7 uV).
+
+## 19. The configuration register's gates make the func bench about 3.3 times slower
+
+- Seen (func bench, signoff sim, merged extracted core): 20.2 min at tt with giasdc_cfg's
+  routed gate netlist (280 transistors) loading bw10 and cal, against 6.1 min with sources
+  on the pins; the figures equal (vout_diff_vpp 1.1779 V, track_err_pct 0.04484 %); ss 20.0
+  against 5.6 min, ff 19.4 against 5.5 min.
+- Cause (the func decks cut to 1 us, plain ngspice, tt): 131 k iterations with and without
+  the gates, 248 s against 69 s: the kit's OSDI transistors have no bypass, so the register's
+  280 devices are evaluated at every iteration though their nodes are still after the load.
+- Tried: the register on a supply of its own (234 s, within the runs' spread); `.option klu`
+  (219 s, 12 % less; not taken in this revision).
+- Kept: the gates, as the specification's whole-circuit run asks; func costs about 60
+  CPU-minutes in CI over three corners and cfg (2 us) about 24.
