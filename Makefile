@@ -8,6 +8,8 @@
 #   make datasheet benches/curves.sp at tt, ss, ff (0, 27, 85 C) -> docs/img/curves_*.png and
 #                  the figures in docs/datasheet.md (outside CI, about 1 min)
 #   make datasheet-table RUN="..." fills docs/datasheet.md's table of rows from a whole run
+#   make sweeps    the model bench at 14 corners (0, 27, 85 C) and the sfdr deck at 4 frequencies
+#                  -> docs/records/sweeps.md, docs/img/curves_sfdr.png (outside CI, about 25 min)
 #   make sim       the main job: the func bench at typical, prints the differential output swing
 #   make test      pytest on the project's measurement code, then `signoff run` on every
 #                  configuration in signoff/ (only SIGNOFF PASS is signed off)
@@ -117,3 +119,7 @@ include flow/flow.mk
 
 # the datasheet's curves and its tables (outside CI): datasheet.mk
 include datasheet.mk
+
+# records too long for CI (the model's HD3 sweep, sfdr at four frequencies, the cal rule over
+# process and passives): sweeps.mk
+include sweeps.mk

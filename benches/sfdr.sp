@@ -1,6 +1,8 @@
 * sfdr: linearity of the stage into the sampling ADC front end, 20 MHz mode
-* 200 mVpp (0.1 V amplitude) at 40e6*19/128 = 5.9375 MHz at the source around vdd/2,
-* 19 cycles in 128 samples (coherent, no window). Both outputs drive the bootstrapped
+* 200 mVpp (0.1 V amplitude) at 40e6*fin_k/128 at the source around vdd/2, fin_k cycles
+* in 128 samples (coherent, no window). fin_k is 19 (5.9375 MHz, the sfdr row's 6 MHz
+* tone) unless a run sets it (--at fin_k=K: make sweeps, signoff/sweeps/giasdc_sweeps.toml,
+* whose post script reads the same K from $SIGNOFF_FIN_K). Both outputs drive the bootstrapped
 * sampling front end with its clocks running; the post script (post/fft.py) picks the
 * first 128 held samples after 3 us, read mid-hold, and prints sfdr_dbc, hd2_dbc and
 * hd3_dbc. This deck prints:
@@ -23,10 +25,13 @@
 .include lib/adcfe.spice
 .include lib/stage.spice
 .param iref=8u
+* the tone's bin: fin_k cycles in the 128 samples (odd: prime to 128, so the samples fall
+* on 128 distinct phases of the tone)
+.param fin_k=19
 * supply as a vector for .control (alter takes numbers)
 .csparam vdd_v={vdd}
 * the source: ac 1 for the rule's .ac runs, the sine for the transient
-vsig sig 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 5.9375meg)
+vsig sig 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 {40meg*fin_k/128})
 vbw10 bw10 0 0
 vcal cal 0 0
 xclk trk rst trkb rstb vdd 0 bench_clk

@@ -82,3 +82,54 @@ def test_bad_files_fail(tmp_path):
     for bad in spoiled(p):
         rc, v, err = run(bad)
         assert rc != 0 and not v and err, bad
+
+
+def run_env(path, *args, env_bin=None):
+    """fft.py with $SIGNOFF_FIN_K set to env_bin (or taken out)."""
+    import os
+    import subprocess
+    import sys
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_FIN_K"}
+    if env_bin is not None:
+        env["SIGNOFF_FIN_K"] = env_bin
+    r = subprocess.run([sys.executable, SCRIPT, str(path), *map(str, args)],
+                       capture_output=True, text=True, env=env)
+    vals = dict((n, float(v)) for n, v in (line.split(" = ") for line in r.stdout.splitlines()))
+    return r.returncode, vals, r.stderr
+
+
+@pytest.mark.parametrize("how", ["arg", "env", "env_float", "freq"])
+def test_tone_bin_from_argument_or_environment(tmp_path, how):
+    # bin 7 (2.1875 MHz): read at the default bin 19 it would find no carrier there
+    p = tmp_path / "sfdr.dat"
+    write(p, *held_wave(7, -62, -70, n=150))
+    args, env_bin = {"arg": (("--fin-k", 7), None), "env": ((), "7"), "env_float": ((), "7.0"),
+                     "freq": (("--freq", 40e6 * 7 / 128), None)}[how]
+    rc, v, err = run_env(p, "--start", 100e-9, *args, env_bin=env_bin)
+    assert rc == 0, err
+    assert abs(v["hd2_dbc"] + 62) < 0.05 and abs(v["hd3_dbc"] + 70) < 0.05
+    assert abs(v["sfdr_dbc"] - 62) < 0.05
+
+
+def test_argument_bin_before_environment_and_default_19(tmp_path):
+    p = tmp_path / "sfdr.dat"
+    write(p, *held_wave(19, -60, -72))
+    rc, v, _ = run_env(p, "--fin-k", 19, "--start", 100e-9, env_bin="7")
+    assert rc == 0 and abs(v["hd2_dbc"] + 60) < 0.05
+    rc, v, _ = run_env(p, "--start", 100e-9, env_bin="")   # empty: not set
+    assert rc == 0 and abs(v["hd3_dbc"] + 72) < 0.05
+
+
+@pytest.mark.parametrize("args,env_bin", [
+    (("--fin-k", "7.5"), None),                    # no whole bin
+    (("--fin-k", "seven"), None),
+    ((), "7.5"),
+    ((), "x"),
+    (("--freq", 40e6 * 19 / 128), "7"),            # --freq and the bin disagree
+    (("--freq", 40e6 * 19 / 128, "--fin-k", 7), None),
+])
+def test_bad_or_conflicting_bin_fails(tmp_path, args, env_bin):
+    p = tmp_path / "sfdr.dat"
+    write(p, *held_wave(19, -60, -72))
+    rc, v, err = run_env(p, *args, env_bin=env_bin)
+    assert rc != 0 and not v and err

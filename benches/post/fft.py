@@ -6,7 +6,14 @@ is used), e.g.
     wrdata sfdr.dat v(csp)-v(csn)
 The held samples are picked at t_k = k*period + read (mid-hold); the first
 128 with t_k >= start are transformed. The input frequency must fall on a
-bin (default 40e6*19/128 = 5.9375 MHz), so no window is applied.
+bin, so no window is applied. It is, in this order:
+    --freq F       F Hz
+    --fin-k K      bin K: K/(128*period), 40e6*K/128 at the default period
+    $SIGNOFF_FIN_K the same bin, as signoff sets it for `--at fin_k=K`
+                   (the deck benches/sfdr.sp takes fin_k as its tone's bin)
+    default        bin 19, 40e6*19/128 = 5.9375 MHz
+--freq and a bin that name different frequencies, or a bin that is no
+integer, are an error.
 Printed (dB relative to the carrier):
     sfdr_dbc = carrier minus the largest other bin except DC (positive)
     hd2_dbc, hd3_dbc = 2nd and 3rd harmonic (negative), aliases folded
@@ -14,6 +21,8 @@ Printed (dB relative to the carrier):
 Exits non-zero with a message on stderr on a missing or garbled file, too
 few samples, a NaN or a frequency that is not coherent.
 """
+import os
+
 import numpy as np
 
 from datfile import fail, load, parser, pick
@@ -27,8 +36,44 @@ def folded_bin(k, n):
     return n - k if k > n // 2 else k
 
 
+DEFAULT_BIN = 19
+ENV_BIN = "SIGNOFF_FIN_K"
+
+
+def whole_number(text, what):
+    """The integer that text names ('7', '7.0'); fail() otherwise."""
+    try:
+        x = float(text)
+    except (TypeError, ValueError):
+        fail("%s = %r is no number" % (what, text))
+    if not np.isfinite(x) or x != round(x):
+        fail("%s = %r is not a whole bin" % (what, text))
+    return int(round(x))
+
+
+def input_freq(freq, fin_k, environ, period):
+    """The tone's frequency from --freq, --fin-k, $SIGNOFF_FIN_K or the default bin (the
+    module's docstring); fail() when --freq and a bin disagree."""
+    k = None
+    if fin_k is not None:
+        k = whole_number(fin_k, "--fin-k")
+    elif environ.get(ENV_BIN, "") != "":
+        k = whole_number(environ[ENV_BIN], "$" + ENV_BIN)
+    if freq is None:
+        return (DEFAULT_BIN if k is None else k) / (N * period)
+    if k is not None and abs(freq * N * period - k) > 1e-6:
+        fail("--freq %g Hz is not bin %d (%g Hz)" % (freq, k, k / (N * period)))
+    return freq
+
+
 def main():
-    a = parser(__doc__, "sfdr.dat", freq=40e6 * 19 / 128, start=True).parse_args()
+    ap = parser(__doc__, "sfdr.dat", start=True)
+    ap.add_argument("--freq", type=float, default=None,
+                    help="input frequency, Hz (default: from the bin)")
+    ap.add_argument("--fin-k", default=None,
+                    help="input frequency as its bin of the 128-point FFT")
+    a = ap.parse_args()
+    a.freq = input_freq(a.freq, a.fin_k, os.environ, a.period)
 
     t, vecs = load(a.file)
     _, y = pick(t, vecs[0], a.period, a.read, a.start)

@@ -1,0 +1,3 @@
+* giasdc_mfb
+.subckt giasdc_mfb a b
+.ends
