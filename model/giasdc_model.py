@@ -178,12 +178,11 @@ def ota_noise_psd(f, noise):
 EXCITATIONS = ("signal", "rs", "r1", "r2", "r3", "ota")
 
 
-def half_circuit(f, p, mode, cal, excitation):
-    """o, the half circuit's output (the opposite output), for a unit excitation: the
-    source V_s = 1 ('signal'), a 1 V noise voltage in series with Rs, R1, R2 or R3, or
-    e_ota = 1 at the OTA's input ('ota'). Complex array over f."""
-    if excitation not in EXCITATIONS:
-        raise ValueError("unknown excitation %r" % excitation)
+def branches(f, p, mode, cal):
+    """The half circuit's branch admittances in one state: f as an array, s = j 2 pi f, the
+    OTA's parameters, and (gs, g1, g2, g3, ycs, ycc, yc1, yc2, yg): the source's and R1, R2,
+    R3's conductances, the source capacitor's, Cc's, C1's and C2's admittances, and the
+    virtual ground's (its wiring plus the OTA's input)."""
     key = state_key(mode, cal)
     net, ota, mfb, src = p["net"][key], p["ota"][key], p["mfb"], p["source"]
     f = np.atleast_1d(np.asarray(f, dtype=float))
@@ -193,6 +192,16 @@ def half_circuit(f, p, mode, cal, excitation):
     ycs, ycc = s * src["csrc_f"], s * mfb["cc_f"]
     yc1, yc2 = s * net["c1_f"], s * net["c2_f"]
     yg = s * net["cg_f"] + ota_input_admittance(f, ota)
+    return f, s, ota, (gs, g1, g2, g3, ycs, ycc, yc1, yc2, yg)
+
+
+def half_circuit(f, p, mode, cal, excitation):
+    """o, the half circuit's output (the opposite output), for a unit excitation: the
+    source V_s = 1 ('signal'), a 1 V noise voltage in series with Rs, R1, R2 or R3, or
+    e_ota = 1 at the OTA's input ('ota'). Complex array over f."""
+    if excitation not in EXCITATIONS:
+        raise ValueError("unknown excitation %r" % excitation)
+    f, s, ota, (gs, g1, g2, g3, ycs, ycc, yc1, yc2, yg) = branches(f, p, mode, cal)
     a = ota_gain(f, ota)
     one = np.ones_like(s)
     zero = np.zeros_like(s)
@@ -290,15 +299,7 @@ def noise_in_uvrms(p, mode=20, cal=None, n=781):
 def loop_gain(f, p, mode, cal):
     """DM return ratio T = A beta: the half circuit with V_s = 0 and the OTA replaced by
     a test source at o; beta = v_g / o. Positive at low frequency (negative feedback)."""
-    key = state_key(mode, cal)
-    net, ota, mfb, src = p["net"][key], p["ota"][key], p["mfb"], p["source"]
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    s = 2j * np.pi * f
-    gs, g1 = 1 / src["rs_ohm"], 1 / mfb["r1_ohm"]
-    g2, g3 = 1 / mfb["r2_ohm"], 1 / mfb["r3_ohm"]
-    ycs, ycc = s * src["csrc_f"], s * mfb["cc_f"]
-    yc1, yc2 = s * net["c1_f"], s * net["c2_f"]
-    yg = s * net["cg_f"] + ota_input_admittance(f, ota)
+    f, s, ota, (gs, g1, g2, g3, ycs, ycc, yc1, yc2, yg) = branches(f, p, mode, cal)
     # the source side (Rs, Csrc, Cc, R1) seen from x, as one admittance
     z_src = 1 / (gs + ycs)
     y_in = 1 / (1 / g1 + 1 / ycc + z_src)

@@ -28,6 +28,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
 RUN_KEYS = ("config", "bench", "corner", "command", "commit", "changed", "exit", "start", "end")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SIM_LINE = re.compile(r"^(\S+) (\S+(?: [A-Za-z_]\w*=[^\s:]+)*): (.*)$")
@@ -35,26 +37,7 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*)=(%s)(?:\.\.(%s))?$" % (NUM, NUM))
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
 
 
-class InputError(Exception):
-    pass
-
-
-def load_toml(path, seen=()):
-    """The configuration and every file it includes, in order: [(path, dict)]."""
-    p = Path(path)
-    if not p.is_file():
-        raise InputError("%s: no such configuration" % path)
-    if str(p) in seen:
-        raise InputError("%s: included twice" % path)
-    try:
-        cfg = tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise InputError("%s: %s" % (path, e))
-    inc = cfg.get("include", [])
-    out = []
-    for q in [inc] if isinstance(inc, str) else inc:
-        out += load_toml(q, seen + (str(p),))
-    return out + [(str(p), cfg)]
+from runfiles import InputError, load_toml  # noqa: E402
 
 
 def read_run(stem):

@@ -42,6 +42,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "tools"))
 import datfile  # noqa: E402
 import results_table  # noqa: E402
+import runfiles  # noqa: E402
 
 BENCH = "curves"
 DECK = "benches/curves.sp"
@@ -126,19 +127,10 @@ def read_curve(path, names):
 
 def netlists(run):
     """'giasdc_ota extracted; giasdc_bank, ... schematic' from a run's netlists folder."""
-    d = Path(run) / "netlists"
-    ext, sch = [], []
-    for p in sorted(d.glob("*.spice")):
-        if p.name.endswith(".schematic.spice"):
-            sch.append(p.name[:-len(".schematic.spice")])
-        elif "extracted" in p.read_text(errors="replace").split("\n", 1)[0]:
-            ext.append(p.name[:-len(".spice")])
-        else:
-            raise RunError("%s: neither a schematic nor an extraction" % p)
-    if not ext and not sch:
-        raise RunError("%s: no netlists" % d)
-    parts = ([", ".join(ext) + " extracted"] if ext else []) + ([", ".join(sch) + " schematic"] if sch else [])
-    return "; ".join(parts)
+    text = runfiles.netlists(run, RunError)
+    if not text:
+        raise RunError("%s: no netlists" % (Path(run) / "netlists"))
+    return text
 
 
 def read_point(folder):

@@ -56,6 +56,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import numpy as np  # noqa: E402
 
 from model import giasdc_model as gm  # noqa: E402
+import runfiles  # noqa: E402
+from runfiles import load_toml  # noqa: E402
 
 MAX_BYTES = 60_000
 RUN_KEYS = ("config", "bench", "corner", "command", "commit", "changed", "exit", "start", "end")
@@ -73,8 +75,7 @@ HD3_CORNERS = ("tt", "ss", "ff")
 PLOT_FREQS = np.linspace(1e6, 10e6, 91)
 
 
-class InputError(Exception):
-    """A run, a record or a file that is missing or garbled."""
+InputError = runfiles.InputError
 
 
 # --------------------------------------------------------------------------- the model
@@ -116,25 +117,6 @@ def outside(fc_mhz):
 
 
 # --------------------------------------------------------------------------- reading
-
-def load_toml(path, seen=()):
-    """The configuration and every file it includes: [(path, dict)]."""
-    import tomllib
-    p = Path(path)
-    if not p.is_file():
-        raise InputError("%s: no such configuration" % path)
-    if str(p) in seen:
-        raise InputError("%s: included twice" % path)
-    try:
-        cfg = tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise InputError("%s: %s" % (path, err))
-    inc = cfg.get("include", [])
-    out = []
-    for q in [inc] if isinstance(inc, str) else inc:
-        out += load_toml(ROOT / q if not Path(q).is_absolute() else q, seen + (str(p),))
-    return out + [(str(p), cfg)]
-
 
 def corner_table(config):
     """{name: {process, vdd, temp, passives}} of every [[corner]] of the configuration."""
@@ -216,18 +198,7 @@ def sim_reasons(stem, bench):
 def netlists(run):
     """'giasdc_ota extracted; giasdc_bank, ... schematic' from a run's netlists folder, or
     '-' when it has none (a run that stopped before)."""
-    d = Path(run) / "netlists"
-    ext, sch = [], []
-    for p in sorted(d.glob("*.spice")):
-        if p.name.endswith(".schematic.spice"):
-            sch.append(p.name[:-len(".schematic.spice")])
-        elif "extracted" in p.read_text(errors="replace").split("\n", 1)[0]:
-            ext.append(p.name[:-len(".spice")])
-        else:
-            raise InputError("%s: neither a schematic nor an extraction" % p)
-    parts = ([", ".join(ext) + " extracted"] if ext else []) + \
-            ([", ".join(sch) + " schematic"] if sch else [])
-    return "; ".join(parts) or "-"
+    return runfiles.netlists(run, InputError) or "-"
 
 
 def point_value(folder, corner, name):
