@@ -28,7 +28,7 @@ netlist: $(NETLISTS)
 $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym tools/netlist.sh
 	sh tools/netlist.sh $* $(NETDIR)
 
-sim: netlist extracted
+sim: netlist extracted flow-spice
 	signoff sim signoff/giasdc.toml func --corner tt
 
 pytest:
@@ -68,7 +68,7 @@ CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CRO
 
 .PHONY: crossings crossings-runs
 
-crossings: netlist extracted
+crossings: netlist extracted flow-spice
 	rm -rf $(CROSS_DIR)
 	$(MAKE) --no-print-directory -j $(CROSS_JOBS) crossings-runs
 	$(PYTHON) tools/crossings_table.py --config $(CROSS_CONFIG) --jobs $(CROSS_JOBS) --out docs/crossings.md $(CROSS_RUNS:.run=)

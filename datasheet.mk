@@ -9,7 +9,7 @@
 #                         build/datasheet/curves.CORNER/ (signoff's folder), .log (its output)
 #                         and .run (command, commit, exit status, times). The target fails when
 #                         a run fails or gave no curves. About 1 minute on two cores (25 to 30 s
-#                         a corner) after `make netlist extracted`, which it runs first.
+#                         a corner) after `make netlist extracted flow-spice`, which it runs first.
 #   make datasheet-table  fills the table of rows in docs/datasheet.md (between its
 #                         results_table.py marker lines) from a whole sign-off run's values.csv:
 #                           make datasheet-table RUN="signoff run ... on commit ..." \
@@ -24,7 +24,7 @@ PYTHON     ?= python3
 
 .PHONY: datasheet datasheet-runs datasheet-plots datasheet-table
 
-datasheet: netlist extracted
+datasheet: netlist extracted flow-spice
 	rm -rf $(DS_DIR)
 	$(MAKE) --no-print-directory -j 2 datasheet-runs
 	$(MAKE) --no-print-directory datasheet-plots
