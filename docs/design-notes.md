@@ -390,3 +390,26 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   (219 s, 12 % less; not taken in this revision).
 - Kept: the gates, as the specification's whole-circuit run asks; func costs about 60
   CPU-minutes in CI over three corners and cfg (2 us) about 24.
+
+## 20. The 10 MHz mode with cal = 1 is not calibrated (open)
+
+- Seen (crossings, docs/crossings.md, commit 587d631): fc_ratio_10m 0.579 at ss_bcs and
+  0.585 at ff_lv_hot, the two crossings where the rule sets cal = 1, against 0.45 to 0.55
+  (DR-5's band, which its row holds at ss with cal = 0); fc_lp_10m_mhz 11.4 to 12.7 MHz.
+- Cause: the cal bank adds a fixed 40 % of C1 and C2 in both modes, while the mode bank
+  doubles them, so with cal = 1 the 10 MHz corner is 1.4/2.4 = 0.58 of the 20 MHz one.
+- Attempt 1 (not kept): a second cal bank of the same size in spice/giasdc.spice, in when
+  bw10 and cal are both 1 through the kit's sg13g2_and2_1, so that with cal = 1 both modes
+  carry 1.4 times their C1 and C2. On a copy of the tree (signoff sim, extracted core):
+  ac at ff gave fc_ratio_10m 0.507 to 0.512 (cal = 1) and left the 20 MHz mode's corners
+  unchanged to the printed digits at ss (17.255 MHz at 85 C) and ff; but stab at ff, with
+  the bank in the decks that rebuild the top level (benches/stab.sp, benches/model/), gave
+  pm_cm 50.34 deg at 0 C against 51.08 without it (project row pm_cm_50: 50 deg) and pm_dm
+  87.7 against 93.8 deg: the bank's C2 plate, on in the 10 MHz mode with cal = 1, loads the
+  outputs further. The model bench's decks also need the AND cell supplied (its block runs
+  include only the stage's own cells: "unknown subckt"). With 0.34 deg of margin at ff and
+  the crossings' pm_cm already 50.3 deg at ss_bcs, the bank was taken out again.
+- Next: the same step with the extra C1 only on the xp side (no C2 plate on the outputs)
+  and C2's share moved into the mode bank's switch, or a cal bank whose C2 part is
+  switched by cal alone and sized for both modes; pm_cm needs the margin of note 13 first.
+  Listed in signoff/pending (mode10_cal).
