@@ -391,25 +391,30 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
 - Kept: the gates, as the specification's whole-circuit run asks; func costs about 60
   CPU-minutes in CI over three corners and cfg (2 us) about 24.
 
-## 20. The 10 MHz mode with cal = 1 is not calibrated (open)
+## 20. The 10 MHz mode with cal = 1 was not calibrated
 
-- Seen (crossings, docs/crossings.md, commit 587d631): fc_ratio_10m 0.579 at ss_bcs and
+- Seen (crossings, docs/crossings.md of commit 587d631): fc_ratio_10m 0.579 at ss_bcs and
   0.585 at ff_lv_hot, the two crossings where the rule sets cal = 1, against 0.45 to 0.55
   (DR-5's band, which its row holds at ss with cal = 0); fc_lp_10m_mhz 11.4 to 12.7 MHz.
 - Cause: the cal bank adds a fixed 40 % of C1 and C2 in both modes, while the mode bank
   doubles them, so with cal = 1 the 10 MHz corner is 1.4/2.4 = 0.58 of the 20 MHz one.
-- Attempt 1 (not kept): a second cal bank of the same size in spice/giasdc.spice, in when
-  bw10 and cal are both 1 through the kit's sg13g2_and2_1, so that with cal = 1 both modes
-  carry 1.4 times their C1 and C2. On a copy of the tree (signoff sim, extracted core):
-  ac at ff gave fc_ratio_10m 0.507 to 0.512 (cal = 1) and left the 20 MHz mode's corners
-  unchanged to the printed digits at ss (17.255 MHz at 85 C) and ff; but stab at ff, with
-  the bank in the decks that rebuild the top level (benches/stab.sp, benches/model/), gave
-  pm_cm 50.34 deg at 0 C against 51.08 without it (project row pm_cm_50: 50 deg) and pm_dm
-  87.7 against 93.8 deg: the bank's C2 plate, on in the 10 MHz mode with cal = 1, loads the
-  outputs further. The model bench's decks also need the AND cell supplied (its block runs
-  include only the stage's own cells: "unknown subckt"). With 0.34 deg of margin at ff and
-  the crossings' pm_cm already 50.3 deg at ss_bcs, the bank was taken out again.
-- Next: the same step with the extra C1 only on the xp side (no C2 plate on the outputs)
-  and C2's share moved into the mode bank's switch, or a cal bank whose C2 part is
-  switched by cal alone and sized for both modes; pm_cm needs the margin of note 13 first.
-  Listed in signoff/pending (mode10_cal).
+- Attempt 1 (not kept): a second cal bank of the same size, in when bw10 and cal are both 1
+  through the kit's sg13g2_and2_1. On a copy of the tree (signoff sim, extracted core): ac
+  at ff gave fc_ratio_10m 0.507 to 0.512 and left the 20 MHz mode's corners unchanged to
+  the printed digits at ss and ff; but stab at ff gave pm_cm 50.34 deg at 0 C against 51.08
+  without it (project row pm_cm_50: 50 deg) and pm_dm 87.7 against 93.8 deg: the bank's C2
+  plate, on in the 10 MHz mode with cal = 1, loads the outputs further. The model bench's
+  decks also needed the AND cell listed among the command bench's cells ("unknown subckt").
+- Attempt 2 (not kept): C1 only (the C1 half of the MFB's corner: fc goes as
+  1/sqrt(C1 C2)), 0.87 times the base C1 (34.1 x 34.1 um), its C2 part a 2 x 2 um
+  cap_cmim: pm_cm 51.01 and pm_dm 94.6 deg at ff, but fc_ratio_10m only 0.563 (the OTA's
+  finite GBW and the higher Q keep the corner up).
+- Attempt 3 (kept): C1 only, 1.7 times the base C1 (47.7 x 47.7 um of cap_cmim): ac at ff
+  fc_ratio_10m 0.538 (cal = 1), at ss 0.511 (cal = 0, unchanged), the 20 MHz mode's corners
+  and gains unchanged to the printed digits; stab at ff pm_cm 51.01 deg (51.08 before),
+  pm_dm 94.6 deg. In the 10 MHz mode with cal = 1, C1 is then 4.1 and C2 2.4 times the
+  base, so Q rises by about sqrt(4.1/2.4) = 1.3 (from about 0.65 to 0.85, by the MFB's
+  Q ~ sqrt(C1/C2)); the gain at 2 MHz there is 15.4 dB at ff. Area: about
+  0.005 mm2 more of device footprint (two 47.7 x 47.7 um MIMs, one a side, with their
+  Metal5 enclosure; note 14's way of counting), so the stage's devices come to about
+  0.115 mm2.

@@ -13,13 +13,13 @@ named.
 | DR-2 | the ADC model had no hold phase | `func` and `sfdr` benches sample with track 6.25 ns, hold, reset 2.5 ns and read mid-hold (lib/adcfe.spice); tests/test_sinefit.py and tests/test_fft.py test the sine fit and the sample picking on known waveforms | vout_diff_vpp 1.178 V at tt, 1.146 to 1.199 V over the corners, with giasdc_cfg's gates loading the 20 MHz mode and the corner's bit; sinefit and fft tests pass (pytest) |
 | DR-3 | no probe point opened the CM loop | cmfb_o and cmfb_i are ports of giasdc_ota joined at the top level; the `stab` bench breaks the CM loop there (lg_cm_lf_db), and with L/C breaks prints the CMFB loop alone with the OTA gates held (lg_cmfb_db, project row `dr3_cmfb_gain`), the CM loop through the input pair's tail with the CMFB opened (lg_tail_db) and their difference at 1 kHz (dr3_probe_err_db, project row `dr3_probe`) | the CMFB loop alone is 51.26 to 56.4 dB over tt, ss, ff at 0 and 85 C, both modes (row 30 dB: met), 50.7 to 56.6 dB at the crossings (docs/crossings.md); the probe reads it against the tail loop (26 to 34 dB at 179 deg), so dr3_probe_err_db is -25.92 to -33.49 dB against +-3 dB: not met, in signoff/pending with three attempts recorded (design-notes.md, note 12) |
 | DR-4 | inn DC-coupled turned reference levels into offset | both inputs AC-coupled through equal Cc (70 pF each); the `offset` bench prints vos_inn100_mv, the offset with inn's source 100 mV from vcm | offset 3-sigma band -2.872 to +2.589 mV (row 40 mV); vos_inn100_mv within 0.0009 mV of vos_out_mv in each of the 30 samples at tt (run of commit 93b143b, the OTA before note 11) |
-| DR-5 | transmission gates at vdd/2 do not turn on at 1.08 V | bank switches are long-L NMOS at the virtual ground with the off plate tied to vocm; the `ac` bench prints fc_lp_10m_mhz and fc_ratio_10m, project row `dr5_mode_ratio` at ss (1.08 V, 0 C) | fc_ratio_10m 0.5107 at ss, 1.08 V, 0 C (row 0.45 to 0.55); 0.579 and 0.585 at the crossings ss_bcs and ff_lv_hot, where the rule sets cal = 1 (the cal bank acts half as much in the 10 MHz mode: signoff/pending, row mode10_cal) |
+| DR-5 | transmission gates at vdd/2 do not turn on at 1.08 V | bank switches are long-L NMOS at the virtual ground with the off plate tied to vocm; the `ac` bench prints fc_lp_10m_mhz and fc_ratio_10m, project row `dr5_mode_ratio` at ss (1.08 V, 0 C) | fc_ratio_10m 0.5107 at ss, 1.08 V, 0 C (row 0.45 to 0.55); with cal = 1 the cal bank alone gave 0.579 and 0.585 at the crossings ss_bcs and ff_lv_hot; with the 10 MHz mode's C1 step (design-notes.md, note 20) 0.532 and 0.536 there (docs/crossings.md), and project row `mode10_ratio` holds the ratio at every corner |
 | DR-6 | the bench's sampling switch failed at ss | bootstrapped NMOS track and reset switches in lib/adcfe.spice; `func` prints track_err_pct | track_err_pct 0.069 % at ss, 0.045 % at tt, 0.036 % at ff (under 0.1 %; func bench, signoff sim, extracted core, with the gates) |
 | DR-7 | headroom budgeted at a static 0.54 V | `sfdr` prints tail_vds_min_mv; the project bench `overload` (400 mVpp for 2 us) prints recover_ns, project row `overload_recover` (at most 1 us) | tail_vds_min_mv 128 mV at ss 0 C and 172 mV at ss 85 C (budget 100 mV; sfdr bench, signoff sim, extracted core); in the 400 mVpp overload the tail falls to 103 mV at ss (overload bench, signoff sim, extracted core) and the stage recovers in 831 ns at ss (row 1 us), 756 ns at tt |
-| DR-8 | the corner is shared with the OTA | `ac` at every corner and both temperatures with the calibration rule (row fc_20m) | fc_lp_mhz 17.25 (ss 85 C) to 22.86 MHz (tt 0 C), row 16 to 25; cal_bit 0 at tt and ss, 1 at ff; at the crossings 18.17 to 22.94 MHz |
-| DR-9 | noise budget used low-frequency gains | `noise` bench (.noise, integrated 0.5 to 20 MHz, rows noise and noise_typ); the model's comparison (model_noise) comes with the model | vn_in_uvrms 94.32 uVrms at tt 27 C, 114.8 at ss 85 C (row 150, stretch 117 at tt); the model's integrated noise against the stage's .noise: noise_err_db 0.115 to 0.119 dB at tt, ss and ff (row model_noise, +-1.5 dB) |
-| DR-10 | output current too small for the slew rate | second stage about 280 uA per side; `sfdr` at every corner and both temperatures; the slew rate from the model's block runs comes with the model | sfdr_dbc 49.65 dBc worst (ss 85 C, HD2-limited, design-notes.md note 16), 53.98 to 54.74 at tt (row 45; the plan's 52 dBc target at tt is met); the OTA's slew rate from the model's block runs: 87 (falling) and 134 V/us (rising) at tt, 69 and 98 at ss, 107 and 169 at ff (model bench, the stage's own load); the model's slew-limited HD3 -70 to -85 dBc |
-| DR-11 | the CM loop's phase margin | CMFB in two paths (design-notes.md, notes 11 and 13): a degenerated fast path that sets the CM crossing and a slow, low-passed path for the DC level; `stab` prints pm_cm_deg and ugf_cm_mhz in both modes; project row `pm_cm_50` (50 deg) | pm_cm_deg 51.08 (ff 0 C) to 58.19 deg (row 45, project row 50), 50.34 to 56.46 at the crossings; pm_dm_deg 93.84 deg (ff 0 C) worst |
+| DR-8 | the corner is shared with the OTA | `ac` at every corner and both temperatures with the calibration rule (row fc_20m) | fc_lp_mhz 17.25 (ss 85 C) to 22.87 MHz (tt 0 C), row 16 to 25; cal_bit 0 at tt and ss, 1 at ff; at the crossings 18.17 to 22.94 MHz |
+| DR-9 | noise budget used low-frequency gains | `noise` bench (.noise, integrated 0.5 to 20 MHz, rows noise and noise_typ); the model's comparison (model_noise) comes with the model | vn_in_uvrms 94.46 uVrms at tt 27 C, 115.1 at ss 85 C (row 150, stretch 117 at tt); the model's integrated noise against the stage's .noise: noise_err_db 0.110 to 0.119 dB at tt, ss and ff (row model_noise, +-1.5 dB) |
+| DR-10 | output current too small for the slew rate | second stage about 280 uA per side; `sfdr` at every corner and both temperatures; the slew rate from the model's block runs comes with the model | sfdr_dbc 49.62 dBc worst (ss 85 C, HD2-limited, design-notes.md note 16), 54.05 to 54.68 at tt (row 45; the plan's 52 dBc target at tt is met); the OTA's slew rate from the model's block runs: 87 (falling) and 134 V/us (rising) at tt, 69 and 98 at ss, 107 and 169 at ff (model bench, the stage's own load); the model's slew-limited HD3 -70 to -85 dBc |
+| DR-11 | the CM loop's phase margin | CMFB in two paths (design-notes.md, notes 11 and 13): a degenerated fast path that sets the CM crossing and a slow, low-passed path for the DC level; `stab` prints pm_cm_deg and ugf_cm_mhz in both modes; project row `pm_cm_50` (50 deg) | pm_cm_deg 51.01 (ff 0 C) to 58.08 deg (row 45, project row 50), 50.28 to 56.32 at the crossings; pm_dm_deg 94.62 deg (ff 85 C) worst |
 
 ## Findings of the review of the first cut (FC-1 to FC-4)
 
@@ -38,7 +38,7 @@ held for the plan.
 | id | case | what was done | test or run, figure now |
 |---|---|---|---|
 | R2-1 | with both inputs resting at ground the OTA could latch with both outputs at 0 V, and a startup bench whose vcm ramps with the supply lifts the gates through Cc and hides it | confirmed in a dev run on the first OTA (design-notes.md, note 1); the start-up detector that fixed it (notes 3 and 8) fired in operation on mismatched dies (note 11) and is gone: all load current is under the CMFB and each first-stage output has a permanent sink of about 1 uA, so nothing switches in operation | `startup` bench prints settle_gnd_us (both input sources held at 0 V) and settle_low_us (outputs forced to 0 V through the ramp), project rows `startup_gnd` and `startup_low`: settle_gnd_us 1.88 to 8.08 us (worst ss 0 C), settle_low_us 1.58 to 3.46 us, settle_us 1.16 to 3.11 us; at the crossings settle_gnd_us 2.2 to 5.3 us |
-| R2-2 | with both inputs AC-coupled the high-pass corner is 1/(2 pi R1 Cc), 0.88 MHz with 43 pF, and no row held it | Cc sized from R1 (76 pF, then 70 pF to centre it over corners, note 7); project row `fc_hp` (400 to 650 kHz) on ac.fc_hp_khz | fc_hp_khz 421.7 (ss 85 C) to 598.2 kHz, 496.8 to 504.1 at tt; row 400 to 650 |
+| R2-2 | with both inputs AC-coupled the high-pass corner is 1/(2 pi R1 Cc), 0.88 MHz with 43 pF, and no row held it | Cc sized from R1 (76 pF, then 70 pF to centre it over corners, note 7); project row `fc_hp` (400 to 650 kHz) on ac.fc_hp_khz | fc_hp_khz 421.8 (ss 85 C) to 598.2 kHz, 496.9 to 504.2 at tt; row 400 to 650 |
 | R2-3 | the configuration register's load sequence could be read in conflicting ways (bit order, whether le needs a clk edge, clk edges needed after reset release) | giasdc_cfg (rtl/giasdc_cfg.sv) follows that rule: bw10 first, le copies with clk stopped, two clk edges after rst_n release; tb/giasdc_cfg_tb.sv tests the host sequence with clk stopped, every frame after every other, a chain of two, le high holding and a reset mid-transfer against a reference model; tb/giasdc_cfg_reset_tb.sv fails on any unknown output; the routed gate netlist runs in func, cfg and cfg_gates | logic: 2952 checks, failures 0; reset test: 45 checks, unknown_outputs 0; flow: violations 0, setup slack 4.325 ns, hold slack 0.0723 ns (slow and fast, 5 % derate); the planted logic fault (le sampled by clk) is caught by logic_bench; cfg_gates_load met at tt, ss, ff |
 
-The runs: figures with no other run named come from the sign-off run inside `.ci/run` on a clean clone of commit 350daf8 (corners tt, ss and ff with the rows' `at` points; offset at tt and the CM rows at tt and ss with 30 fixed-seed mismatch samples), with giasdc_ota simulated from its drawn layout's extraction (capacitance, parallel units merged: design-notes.md, note 15) and the other leaves from their schematics. Figures marked signoff sim come from `signoff sim signoff/giasdc.toml BENCH --corner C` on the working tree after commit 587d631 (the same circuit and layout); the crossings' figures from docs/crossings.md (commit 587d631). The dev runs named in design-notes.md were plain ngspice decks outside the project.
+The runs: figures with no other run named come from the sign-off run inside `.ci/run` on a clean clone of commit 9361dd7 (corners tt, ss and ff with the rows' `at` points; offset at tt and the CM rows at tt and ss with 30 fixed-seed mismatch samples), with giasdc_ota simulated from its drawn layout's extraction (capacitance, parallel units merged: design-notes.md, note 15) and the other leaves from their schematics. Figures marked signoff sim come from `signoff sim signoff/giasdc.toml BENCH --corner C` on the working tree after commit 587d631 (the same circuit and layout but for the 10 MHz mode's C1 step, which is off in the 20 MHz mode those runs read); the crossings' figures from docs/crossings.md (commit 9361dd7). The dev runs named in design-notes.md were plain ngspice decks outside the project.
