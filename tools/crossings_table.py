@@ -30,14 +30,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-RUN_KEYS = ("config", "bench", "corner", "command", "commit", "changed", "exit", "start", "end")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SIM_LINE = re.compile(r"^(\S+) (\S+(?: [A-Za-z_]\w*=[^\s:]+)*): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(%s)(?:\.\.(%s))?$" % (NUM, NUM))
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
 
 
-from runfiles import InputError, load_toml  # noqa: E402
+from runfiles import InputError, load_toml, run_record  # noqa: E402
 
 
 def read_run(stem):
@@ -45,18 +44,7 @@ def read_run(stem):
     for f in (meta_path, log_path):
         if not f.is_file():
             raise InputError("%s: missing" % f)
-    meta = {}
-    for n, line in enumerate(meta_path.read_text().splitlines(), 1):
-        k, eq, v = line.partition("=")
-        if not eq or k not in RUN_KEYS:
-            raise InputError("%s line %d: not a key=value line of the run: %r" % (meta_path, n, line))
-        meta[k] = v
-    if set(meta) != set(RUN_KEYS):
-        raise InputError("%s: lacks %s" % (meta_path, ", ".join(sorted(set(RUN_KEYS) - set(meta)))))
-    try:
-        meta["exit"], meta["start"], meta["end"] = int(meta["exit"]), int(meta["start"]), int(meta["end"])
-    except ValueError:
-        raise InputError("%s: exit, start and end must be integers" % meta_path)
+    meta = run_record(meta_path)
 
     sims, failed, verdicts, netlist = {}, {}, {}, ""
     for line in log_path.read_text().splitlines():

@@ -7,8 +7,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# the key=value lines that `make crossings` and `make sweeps` write for each run (STEM.run)
+RUN_KEYS = ("config", "bench", "corner", "command", "commit", "changed", "exit", "start", "end")
+
+
 class InputError(Exception):
     pass
+
+
+def run_record(path):
+    """The key=value lines of one STEM.run, exit, start and end as integers; InputError when
+    the file is missing, a line is not one of RUN_KEYS, or a key is missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError("%s: missing (the run did not finish)" % path)
+    rec = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        k, eq, v = line.partition("=")
+        if not eq or k not in RUN_KEYS:
+            raise InputError("%s line %d: not a key=value line of the run: %r" % (path, n, line))
+        rec[k] = v
+    if set(rec) != set(RUN_KEYS):
+        raise InputError("%s: lacks %s" % (path, ", ".join(sorted(set(RUN_KEYS) - set(rec)))))
+    try:
+        for k in ("exit", "start", "end"):
+            rec[k] = int(rec[k])
+    except ValueError:
+        raise InputError("%s: exit, start and end must be integers" % path)
+    return rec
 
 
 def load_toml(path, seen=()):

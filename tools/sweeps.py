@@ -60,7 +60,6 @@ import runfiles  # noqa: E402
 from runfiles import load_toml  # noqa: E402
 
 MAX_BYTES = 60_000
-RUN_KEYS = ("config", "bench", "corner", "command", "commit", "changed", "exit", "start", "end")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # the row fc_20m (signoff/giasdc.limits.toml)
@@ -134,21 +133,7 @@ def corner_table(config):
 def read_record(stem, bench=None):
     """The key=value lines of STEM.run; InputError when missing or garbled."""
     path = Path(str(stem) + ".run")
-    if not path.is_file():
-        raise InputError("%s: missing (the run did not finish)" % path)
-    rec = {}
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        k, eq, v = line.partition("=")
-        if not eq or k not in RUN_KEYS:
-            raise InputError("%s line %d: not a key=value line of the run: %r" % (path, n, line))
-        rec[k] = v
-    if set(rec) != set(RUN_KEYS):
-        raise InputError("%s: lacks %s" % (path, ", ".join(sorted(set(RUN_KEYS) - set(rec)))))
-    try:
-        for k in ("exit", "start", "end"):
-            rec[k] = int(rec[k])
-    except ValueError:
-        raise InputError("%s: exit, start and end must be integers" % path)
+    rec = runfiles.run_record(path)
     if bench is not None and rec["bench"] != bench:
         raise InputError("%s: a run of bench %s, not %s" % (path, rec["bench"], bench))
     return rec
