@@ -418,3 +418,14 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   0.005 mm2 more of device footprint (two 47.7 x 47.7 um MIMs, one a side, with their
   Metal5 enclosure; note 14's way of counting), so the stage's devices come to about
   0.115 mm2.
+
+## 21. giasdc_cfg's flow and gate bench: the power grid's minimum core and a bench bug
+
+- Failure: the first floorplan of giasdc_cfg (a 53 um core) stopped the stock power grid
+  with PDN-0185: its TopMetal2 straps need a core over 54 um. Fix: the die is 100 um square
+  with a 65 um core (flow/config.mk); the block uses 12 % of it.
+- Failure (the bench, not the design): benches/cfg_gates.sp first printed cfg_ok = 0 with
+  every level right: ngspice's `vector(10)` is 0 to 9, not ten zeros, so the expected
+  levels were wrong. Fix: `0*unitvec(10)`.
+- ngspice trap met in benches/curves.sp (no failure of the design): `set mode = 20m` stores
+  0.02, so the bench names its files and figures bw20 and bw10.
