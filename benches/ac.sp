@@ -74,7 +74,7 @@ bt t 0 v=temper
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save v(outp) v(outn) v(sig) v(t) v(xsp.xtrk.ct) v(xsn.xtrk.ct) v(xsp.xtrk.g) v(xsn.xtrk.g)
 opstate.ctl save
 set ac_fail = 0

@@ -107,7 +107,7 @@ istep_h vdd iref pwl(0 0 500n 0 520n -4u)
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 
 * --- the run's temperature
 op

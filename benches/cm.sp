@@ -48,7 +48,7 @@ xtien xsn.xtrk.g outn 0 bench_trktie
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 opstate.ctl save
 foreach mode 20 10
   destroy all

@@ -84,7 +84,7 @@ bt t 0 v=temper
 .option sparse
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save v(outp) v(outn) v(sig) v(t) v(xsp.xtrk.ct) v(xsn.xtrk.ct) v(xsp.xtrk.g) v(xsn.xtrk.g) vdd#branch
 opstate.ctl save
 set wr_singlescale

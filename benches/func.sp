@@ -91,7 +91,7 @@ csdo sdo 0 10f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 
 * --- the run's temperature
 op

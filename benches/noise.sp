@@ -71,7 +71,7 @@ bt t 0 v=temper
 .option sparse
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 set nz_fail = 0
 op
 let trv = 0

@@ -56,7 +56,7 @@ xtien xsn.xtrk.g outn 0 bench_trktie
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save v(outp) v(outn)
 opstate.ctl save
 foreach run 0 1

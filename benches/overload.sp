@@ -53,7 +53,7 @@ btemp tsense 0 v=temper
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save v(sig) v(outp) v(outn) v(csp) v(csn) v(xdut.xota.tail) v(tsense) v(xsp.xtrk.ct) v(xsn.xtrk.ct)
 opstate.ctl save
 

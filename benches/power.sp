@@ -33,7 +33,7 @@ xsn outn csn vcm trk rst trkb rstb vdda 0 bench_sampler
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save vdd#branch v(outp) v(outn)
 opstate.ctl save
 tran 20p 2u

@@ -181,7 +181,7 @@ xtien xsn.xtrk.g outn 0 bench_trktie
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 * the OTA's instance path for lib/opstate.ctl (the stage is built here from its leaves)
 set ops_ota = xota
 * 1 when any loop of any mode fails; becomes the exit status

@@ -9,7 +9,7 @@
 * ends held in track); this script reads the .ac and makes the choice, so that every bench
 * that needs the bit (ac, noise, func, cfg) applies the rule in the same way.
 * A deck sets, once in its .control,
-*   set sourcepath = ( $ROOT/benches/lib )
+*   setcs sourcepath = ( $ROOT/benches/lib )
 * ($ROOT is the project's root, which signoff writes into the deck) and then calls it by name:
 *   calrule.ctl corner     on the current .ac plot (vectors frequency, v(outp), v(outn) and
 *                          v(sig), the source's open-circuit voltage): the differential gain

@@ -2,7 +2,7 @@
 * opstate.ctl -- is the stage in its operating state? A bench script, not part of the IP.
 *
 * Every bench but startup runs it before it measures. A deck sets, once in its .control,
-*   set sourcepath = ( $ROOT/benches/lib )
+*   setcs sourcepath = ( $ROOT/benches/lib )
 * ($ROOT is the project's root, which signoff writes into the deck) and then calls it by name:
 *   opstate.ctl save           adds the nodes read here to the deck's save list (only in a
 *                              deck that has one: with no save command every node is kept)

@@ -124,7 +124,7 @@ xtien xsn.xtrk.g outn 0 bench_trktie
 .option sparse
 .control
 set num_threads=1
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 set ops_ota = xota
 set ota_fail = 0
 let vdd_n = vdd_v
