@@ -96,7 +96,8 @@ def _schema():
         "ota_noise": {m: {"vn_white_v": "pos", "fc_1f_hz": "pos"} for m in ("20", "10")},
         "ota_slew": {m: {"sr_rise_v_per_s": "pos", "sr_fall_v_per_s": "pos"}
                      for m in ("20", "10")},
-        "ota_offset": {"vos_sigma_v": "pos", "vos_mean_v": "num", "samples": "pos"},
+        "ota_offset": {s: {"vos_sigma_v": "pos", "vos_mean_v": "num", "samples": "pos"}
+                       for s in STATES},
         "adc": {"cs_f": "pos"},
     }
 
@@ -484,14 +485,15 @@ def dc_noise_gain(p, mode=20, cal=0):
 
 
 def offset_sigma(p, mode=20, cal=0):
-    """Output offset sigma, V: the OTA's input offset sigma times the DC noise gain."""
-    return p["ota_offset"]["vos_sigma_v"] * dc_noise_gain(p, mode, cal)
+    """Output offset sigma, V: the OTA's input offset sigma in the state times the DC
+    noise gain."""
+    return p["ota_offset"][state_key(mode, cal)]["vos_sigma_v"] * dc_noise_gain(p, mode, cal)
 
 
 def offset_mean(p, mode=20, cal=0):
-    """Output offset mean, V: the OTA's mean input offset (its systematic part, over the
-    mismatched dies) times the DC noise gain."""
-    return p["ota_offset"]["vos_mean_v"] * dc_noise_gain(p, mode, cal)
+    """Output offset mean, V: the OTA's mean input offset in the state (its systematic
+    part, over the mismatched dies) times the DC noise gain."""
+    return p["ota_offset"][state_key(mode, cal)]["vos_mean_v"] * dc_noise_gain(p, mode, cal)
 
 
 # --------------------------------------------------------------------------- figures

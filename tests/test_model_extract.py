@@ -22,17 +22,19 @@ def two_pole(f, a0, p1, p2):
 def test_two_pole_fit_recovers_its_poles():
     a0, p1, p2 = 198.6, 1.98e6, 3.1e8
     got = ex.fit_two_pole(F, two_pole(F, a0, p1, p2))
-    assert got == pytest.approx((a0, p1, p2), rel=1e-6)
+    assert got == pytest.approx((a0, p1, p2), rel=1e-6, abs=0)
 
 
 def test_two_pole_fit_reads_only_up_to_fmax():
     # what the gain does above fmax (a third pole, a resonance) does not enter the fit
     a = two_pole(F, 200.0, 2e6, 3e8)
     spoilt = np.where(F > 5e8, a * (1 + 1j) / (1 + 1j * F / 1e9), a)
-    assert ex.fit_two_pole(F, spoilt, fmax=5e8) == pytest.approx((200.0, 2e6, 3e8), rel=1e-6)
+    assert ex.fit_two_pole(F, spoilt, fmax=5e8) == pytest.approx((200.0, 2e6, 3e8), rel=1e-6,
+                                                                 abs=0)
     # and the poles come out in order whatever the data
     a0, p1, p2 = ex.fit_two_pole(F, two_pole(F, 200.0, 3e8, 2e6))
-    assert p1 == pytest.approx(2e6, rel=1e-6) and p2 == pytest.approx(3e8, rel=1e-6)
+    assert p1 == pytest.approx(2e6, rel=1e-6, abs=0)
+    assert p2 == pytest.approx(3e8, rel=1e-6, abs=0)
 
 
 def test_two_pole_fit_refuses_an_inverted_gain():
@@ -44,16 +46,16 @@ def test_input_admittance_fit():
     ch, cm, fm = 0.39e-12, 0.74e-12, 2.0e6
     y = 2j * np.pi * F * (ch + cm / (1 + 1j * F / fm))
     got = ex.fit_input_admittance(F, y)
-    assert got == pytest.approx((ch, cm, fm), rel=1e-6)
+    assert got == pytest.approx((ch, cm, fm), rel=1e-6, abs=0)
 
 
 def test_noise_fit_white_and_flicker():
     vn, fc = 6.75e-9, 1.37e6
     d = vn * np.sqrt(1 + fc / F)
-    assert ex.fit_noise(F, d) == pytest.approx((vn, fc), rel=1e-9)
+    assert ex.fit_noise(F, d) == pytest.approx((vn, fc), rel=1e-9, abs=0)
     # points outside 1 kHz .. 20 MHz are not read: a rise above 20 MHz changes nothing
     d2 = d * np.where(F > 20e6, 3.0, 1.0)
-    assert ex.fit_noise(F, d2) == pytest.approx((vn, fc), rel=1e-9)
+    assert ex.fit_noise(F, d2) == pytest.approx((vn, fc), rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         ex.fit_noise(F, np.full_like(F, vn) * (F < 1e3))   # all zero in the band
 
@@ -68,8 +70,8 @@ def test_edge_slope_rising_and_falling():
     t = np.arange(0, 35e-9, 20e-12)
     up = ramp(t, 10e-9, 0.6, 1.18, 140e6)
     down = ramp(t, 10e-9, 0.6, 0.01, 90e6)
-    assert ex.edge_slope(t, up, 10e-9, 35e-9) == pytest.approx(140e6, rel=1e-6)
-    assert ex.edge_slope(t, down, 10e-9, 35e-9) == pytest.approx(-90e6, rel=1e-6)
+    assert ex.edge_slope(t, up, 10e-9, 35e-9) == pytest.approx(140e6, rel=1e-6, abs=0)
+    assert ex.edge_slope(t, down, 10e-9, 35e-9) == pytest.approx(-90e6, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         ex.edge_slope(t, np.full_like(t, 0.6), 10e-9, 35e-9)
 
@@ -77,7 +79,7 @@ def test_edge_slope_rising_and_falling():
 def test_node_pole_of_rc():
     g, c = 3.2e-3, 2.0e-12
     y = g + 2j * np.pi * F * c
-    assert ex.node_pole(F, y) == pytest.approx(g / (2 * math.pi * c), rel=1e-4)
+    assert ex.node_pole(F, y) == pytest.approx(g / (2 * math.pi * c), rel=1e-4, abs=0)
     with pytest.raises(ValueError):
         ex.node_pole(F, g + 2j * np.pi * F * 1e-30)    # never capacitive in the sweep
 
@@ -96,8 +98,8 @@ def test_ac_figures_of_a_band_pass():
     db = lambda x: 20 * math.log10(abs(h(x)))
     thr = db(2e6) - 3
     assert g2 == pytest.approx(db(2e6), abs=1e-4)
-    assert flp == pytest.approx(brentq(lambda x: db(x) - thr, 2e6, 3e8), rel=1e-4)
-    assert fhp == pytest.approx(brentq(lambda x: db(x) - thr, 1e4, 2e6), rel=1e-4)
+    assert flp == pytest.approx(brentq(lambda x: db(x) - thr, 2e6, 3e8), rel=1e-4, abs=0)
+    assert fhp == pytest.approx(brentq(lambda x: db(x) - thr, 1e4, 2e6), rel=1e-4, abs=0)
     with pytest.raises(ValueError):
         ex.ac_figures(f[f > 3e6], h(f[f > 3e6]))      # does not span 2 MHz
 
