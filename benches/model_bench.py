@@ -6,9 +6,11 @@ gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), each a deck of benches/model/ written
 $SIGNOFF_DIR with its log:
   passives.sp   the MFB's and the banks' element values and the ADC front end's load
   ota.sp        the OTA with its bias in open loop, loaded as in the stage: gain, input
-                admittance, input-referred noise, slew (both modes)
-  offset.sp     the OTA's offset on OFFSET_SAMPLES mismatched dies (the header's model
-                sections turned into their _mismatch ones, fixed seeds 1..N)
+                admittance, input-referred noise, slew (both modes); its source model
+                (.param rs_src, cs_src) is the one read from benches/lib/stage.spice
+  offset.sp     the OTA's offset on OFFSET_SAMPLES mismatched dies in each mode (.param
+                iref: 8 uA and 4 uA; the header's model sections turned into their
+                _mismatch ones, fixed seeds 1..N, the same dies in both modes)
   stage.sp      the whole stage's .ac and .noise with the calibration rule, as
                 benches/noise.sp runs it
 The parameters that the model takes are fitted to these runs (model/extract.py) and
@@ -24,8 +26,7 @@ that file. Prints "name = number", units in the names:
   model_*, sim_*      the model's figures beside the stage run's own (gain, corners,
                       noise and its shares), then the model's sampled noise, hd3_dbc
                       (slew-limited part only) and output offset
-Two ngspice runs at a time, each on one thread: about 15 s a corner on the extracted core
-(33 runs). A failed simulation, a check that fails, a missing data file or a parameter
+Two ngspice runs at a time, each on one thread (63 runs a corner). A failed simulation, a check that fails, a missing data file or a parameter
 that can't be read prints "ERROR: ..." and exits 1.
 Outside signoff: set SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
 SIGNOFF_TEMP, SIGNOFF_VDD (and SPICE_USERINIT_DIR for the kit's OSDI models) and run it
@@ -50,6 +51,9 @@ from model import giasdc_model as gm  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 OFFSET_SAMPLES = 30
+# each mode's reference current (the ota deck's and the stage's: 8 uA in the 20 MHz mode,
+# 4 uA in the 10 MHz mode), for the offset runs
+IREF = {20: "8u", 10: "4u"}
 WORKERS = 2
 # what makes a run's results worthless (ngspice's error lines, a stopped transient)
 BAD = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
@@ -68,12 +72,23 @@ def need_env(name):
     return value
 
 
-def deck_text(template, header, netlist, title):
-    """A run's deck: the title, the header and the cells, then the template with $ROOT."""
+def deck_text(template, header, netlist, title, params=None):
+    """A run's deck: the title, the header and the cells, the .param line of params (a
+    dict of names and SPICE values) when given, then the template with $ROOT."""
     with open(os.path.join(DECKS, template)) as fh:
         body = fh.read()
-    return "* %s\n.include %s\n.include %s\n%s" % (title, header, netlist,
-                                                   body.replace("$ROOT", ROOT))
+    line = ""
+    if params:
+        line = ".param %s\n" % " ".join("%s=%s" % kv for kv in params.items())
+    return "* %s\n.include %s\n.include %s\n%s%s" % (title, header, netlist, line,
+                                                     body.replace("$ROOT", ROOT))
+
+
+def source_params():
+    """The ota deck's source model as its .param values: rs_src and cs_src, read from
+    benches/lib/stage.spice (source_model), written to 12 digits."""
+    rs, cs = source_model()
+    return {"rs_src": "%.12g" % rs, "cs_src": "%.12g" % cs}
 
 
 def run_deck(folder, name, text):
@@ -209,12 +224,26 @@ def build_params(folder, corner, logs, offsets):
             raise BenchError("ota: the slew steps moved the outputs the wrong way "
                              "(outp %g, outn %g V/s)" % (rise, fall))
         p["ota_slew"][str(mode)] = {"sr_rise_v_per_s": rise, "sr_fall_v_per_s": -fall}
-    # the follower's output offset is the input offset times A0/(1 + A0)
-    a0 = p["ota"]["20_0"]["a0"]
-    vos = np.array(offsets) * (1 + 1 / a0)
-    p["ota_offset"] = {"vos_sigma_v": float(np.std(vos, ddof=1)),
-                       "vos_mean_v": float(np.mean(vos)), "samples": len(vos)}
+    p["ota_offset"] = input_offsets(offsets, p["ota"])
     return p
+
+
+def input_offsets(offsets, ota):
+    """The OTA's input offset in each state, {state: {vos_sigma_v, vos_mean_v, samples}},
+    from the followers' output offsets of each mode ({"20": [V, ...], "10": [...]}, one a
+    die): the follower's output offset is the input offset times A0/(1 + A0), so each
+    state's input offsets are its mode's output offsets times (1 + 1/A0) with the state's
+    own A0 (ota[state]["a0"], the OTA's gain fitted in that state)."""
+    out = {}
+    for key in gm.STATES:
+        vods = offsets.get(key.split("_")[0])
+        if vods is None or len(vods) < 2:
+            raise BenchError("offset: fewer than 2 dies in the %s MHz mode"
+                             % key.split("_")[0])
+        vos = np.asarray(vods, dtype=float) * (1 + 1 / ota[key]["a0"])
+        out[key] = {"vos_sigma_v": float(np.std(vos, ddof=1)),
+                    "vos_mean_v": float(np.mean(vos)), "samples": len(vos)}
+    return out
 
 
 def sim_figures(folder, stg):
@@ -255,14 +284,17 @@ def main():
     with open(header) as fh:
         header_text = fh.read()
 
-    jobs = {name: deck_text(name + ".sp", header, netlist, "model: %s at %s" % (name, corner))
+    jobs = {name: deck_text(name + ".sp", header, netlist, "model: %s at %s" % (name, corner),
+                            source_params() if name == "ota" else None)
             for name in ("stage", "ota", "passives")}
     for seed in range(1, OFFSET_SAMPLES + 1):
         hpath = os.path.join(folder, "header_mismatch_%02d.spice" % seed)
         with open(hpath, "w") as fh:
             fh.write(mismatch_header(header_text, seed))
-        title = "model: offset, seed %d, at %s" % (seed, corner)
-        jobs["offset_%02d" % seed] = deck_text("offset.sp", hpath, netlist, title)
+        for mode in (20, 10):
+            title = "model: offset, %d MHz mode, seed %d, at %s" % (mode, seed, corner)
+            jobs["offset_%d_%02d" % (mode, seed)] = deck_text(
+                "offset.sp", hpath, netlist, title, {"iref": IREF[mode]})
     logs = {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {pool.submit(run_deck, folder, name, text): name
@@ -274,16 +306,18 @@ def main():
                 for other in futures:      # the runs not started yet are not needed
                     other.cancel()
                 raise
-    offsets = []
-    for seed in range(1, OFFSET_SAMPLES + 1):
-        log = logs["offset_%02d" % seed]
-        if re.search(r"(?i)transient op", log):
-            raise BenchError("offset, seed %d: the op came from ngspice's transient fallback"
-                             % seed)
-        os_ = tagged(log, "OS")
-        if "vod" not in os_:
-            raise BenchError("offset, seed %d: no output offset read" % seed)
-        offsets.append(os_["vod"])
+    offsets = {"20": [], "10": []}
+    for mode in (20, 10):
+        for seed in range(1, OFFSET_SAMPLES + 1):
+            log = logs["offset_%d_%02d" % (mode, seed)]
+            if re.search(r"(?i)transient op", log):
+                raise BenchError("offset, %d MHz mode, seed %d: the op came from ngspice's "
+                                 "transient fallback" % (mode, seed))
+            os_ = tagged(log, "OS")
+            if "vod" not in os_:
+                raise BenchError("offset, %d MHz mode, seed %d: no output offset read"
+                                 % (mode, seed))
+            offsets[str(mode)].append(os_["vod"])
 
     stg = tagged(logs["stage"], "SP")
     p = build_params(folder, corner, logs, offsets)
@@ -327,8 +361,10 @@ def main():
         ("ota10_vn_white_nv", n10["vn_white_v"] * 1e9),
         ("ota10_fc_1f_hz", n10["fc_1f_hz"]),
         ("ota10_sr_v_per_us", min(s10["sr_rise_v_per_s"], s10["sr_fall_v_per_s"]) / 1e6),
-        ("ota_vos_sigma_mv", p["ota_offset"]["vos_sigma_v"] * 1e3),
-        ("ota_vos_mean_mv", p["ota_offset"]["vos_mean_v"] * 1e3),
+        ("ota_vos_sigma_mv", p["ota_offset"]["20_" + bit]["vos_sigma_v"] * 1e3),
+        ("ota_vos_mean_mv", p["ota_offset"]["20_" + bit]["vos_mean_v"] * 1e3),
+        ("ota10_vos_sigma_mv", p["ota_offset"]["10_" + bit]["vos_sigma_v"] * 1e3),
+        ("ota10_vos_mean_mv", p["ota_offset"]["10_" + bit]["vos_mean_v"] * 1e3),
         ("r1_ohm", p["mfb"]["r1_ohm"]),
         ("r2_ohm", p["mfb"]["r2_ohm"]),
         ("r3_ohm", p["mfb"]["r3_ohm"]),

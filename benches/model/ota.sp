@@ -8,6 +8,10 @@
 * The stage is built here from its leaves as in spice/giasdc.spice (the same instances,
 * parameters and wire loads; tests/test_model_decks.py fails when they differ), with the
 * bench models of lib/stage.spice and the ADC front ends of lib/adcfe.spice held in track.
+* The preceding stage's source model takes its values from lib/stage.spice: this deck can't
+* include that file (it instantiates the whole stage), so benches/model_bench.py reads rsp
+* and csp there and writes them in front of this text as .param rs_src, cs_src
+* (tests/test_model_bench.py fails when the two differ).
 * The DM loop is broken at the OTA's gates (after the check transient, which runs on the
 * stage with the break closed): an inductor of 1 GH from the MFB's virtual-ground node vgp
 * to the OTA gate ogp (likewise vgn, ogn) keeps the stage's operating point (a short at
@@ -46,16 +50,17 @@
 .include $ROOT/benches/lib/adcfe.spice
 
 *------------------------------------------------------------------------
-* bench models (lib/stage.spice); vsig has no AC here
+* bench models (lib/stage.spice, the source's rs_src and cs_src read from it); vsig has
+* no AC here
 *------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
 vsig sig 0 {vdd/2}
-rsp sig inp 500
-csp inp 0 1p
-rsn vcm inn 500
-csn inn 0 1p
+rsp sig inp {rs_src}
+csp inp 0 {cs_src}
+rsn vcm inn {rs_src}
+csn inn 0 {cs_src}
 rvo vcm vocm 1k
 cvo vocm 0 10p
 .param iref=8u
