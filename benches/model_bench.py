@@ -26,7 +26,8 @@ that file. Prints "name = number", units in the names:
   model_*, sim_*      the model's figures beside the stage run's own (gain, corners,
                       noise and its shares), then the model's sampled noise, hd3_dbc
                       (slew-limited part only) and output offset
-Two ngspice runs at a time, each on one thread (63 runs a corner). A failed simulation, a check that fails, a missing data file or a parameter
+Two ngspice runs at a time, each on one thread: 63 runs, 30 s a corner on the schematic at
+tt (dev run). A failed simulation, a check that fails, a missing data file or a parameter
 that can't be read prints "ERROR: ..." and exits 1.
 Outside signoff: set SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
 SIGNOFF_TEMP, SIGNOFF_VDD (and SPICE_USERINIT_DIR for the kit's OSDI models) and run it

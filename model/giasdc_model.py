@@ -80,7 +80,11 @@ class ParamError(ValueError):
 
 def _schema():
     """Required keys: a nested dict whose leaves are 'pos' (positive finite number),
-    'num' (finite number), 'bit' (0 or 1) or 'str'."""
+    'num' (finite number), 'bit' (0 or 1) or 'str'; a list holds alternative tables, of
+    which the value must match the first whose first key it holds (else the first).
+    ota_offset is either one entry a state, or, in files written before the offset was
+    measured in each mode, one entry for every state."""
+    offset = {"vos_sigma_v": "pos", "vos_mean_v": "num", "samples": "pos"}
     net = {"c1_f": "pos", "c2_f": "pos", "cg_f": "pos", "co_f": "pos"}
     ota = {"a0": "pos", "p1_hz": "pos", "p2_hz": "pos",
            "cin_hf_f": "pos", "cin_m_f": "num", "fm_hz": "pos", "out_pole_hz": "pos"}
@@ -96,8 +100,7 @@ def _schema():
         "ota_noise": {m: {"vn_white_v": "pos", "fc_1f_hz": "pos"} for m in ("20", "10")},
         "ota_slew": {m: {"sr_rise_v_per_s": "pos", "sr_fall_v_per_s": "pos"}
                      for m in ("20", "10")},
-        "ota_offset": {s: {"vos_sigma_v": "pos", "vos_mean_v": "num", "samples": "pos"}
-                       for s in STATES},
+        "ota_offset": [{s: dict(offset) for s in STATES}, dict(offset)],
         "adc": {"cs_f": "pos"},
     }
 
@@ -114,6 +117,11 @@ def check_params(p, schema=None, where="params"):
         v = p[key]
         if isinstance(kind, dict):
             check_params(v, kind, name)
+        elif isinstance(kind, list):
+            alt = kind[0]
+            if isinstance(v, dict):
+                alt = next((a for a in kind if next(iter(a)) in v), kind[0])
+            check_params(v, alt, name)
         elif kind == "str":
             if not isinstance(v, str) or not v:
                 raise ParamError("%s is not a name: %r" % (name, v))
@@ -484,16 +492,23 @@ def dc_noise_gain(p, mode=20, cal=0):
     return float(np.abs(half_circuit([0.0], p, mode, cal, "ota"))[0])
 
 
+def input_offset(p, mode=20, cal=0):
+    """The OTA's input offset in a state, {vos_sigma_v, vos_mean_v, samples}: the state's
+    own entry, or the one entry of a file that has one for every state."""
+    off = p["ota_offset"]
+    return off if "vos_sigma_v" in off else off[state_key(mode, cal)]
+
+
 def offset_sigma(p, mode=20, cal=0):
     """Output offset sigma, V: the OTA's input offset sigma in the state times the DC
     noise gain."""
-    return p["ota_offset"][state_key(mode, cal)]["vos_sigma_v"] * dc_noise_gain(p, mode, cal)
+    return input_offset(p, mode, cal)["vos_sigma_v"] * dc_noise_gain(p, mode, cal)
 
 
 def offset_mean(p, mode=20, cal=0):
     """Output offset mean, V: the OTA's mean input offset in the state (its systematic
     part, over the mismatched dies) times the DC noise gain."""
-    return p["ota_offset"][state_key(mode, cal)]["vos_mean_v"] * dc_noise_gain(p, mode, cal)
+    return input_offset(p, mode, cal)["vos_mean_v"] * dc_noise_gain(p, mode, cal)
 
 
 # --------------------------------------------------------------------------- figures

@@ -496,6 +496,22 @@ def test_offset_of_each_state_is_its_own():
                                                                    rel=1e-9, abs=0)
 
 
+def test_offset_file_with_one_entry_for_every_state(tmp_path):
+    # a file written before the offset was measured in each mode holds one input offset:
+    # it stands for every state, each with its own DC noise gain
+    p = params(cc=70e-12, rs=500.0, csrc=1e-12)
+    p["ota_offset"] = {"vos_sigma_v": 2e-3, "vos_mean_v": -1e-4, "samples": 30}
+    for key, a0 in (("20_0", 200.0), ("10_1", 320.0)):
+        p["ota"][key]["a0"] = a0
+    p = gm.load_params(write(tmp_path, p))
+    assert 1e3 * gm.offset_sigma(p, 20, 0) == pytest.approx(2 * 200 / 201, rel=1e-9, abs=0)
+    assert 1e3 * gm.offset_sigma(p, 10, 1) == pytest.approx(2 * 320 / 321, rel=1e-9, abs=0)
+    # a garbled one fails
+    del p["ota_offset"]["samples"]
+    with pytest.raises(gm.ParamError):
+        gm.load_params(write(tmp_path, p))
+
+
 # --- the tests themselves ---------------------------------------------------------
 
 def approx_calls_without_abs(path):
@@ -560,6 +576,7 @@ def test_garbled_file_raises(tmp_path, text):
     (("ota", "10_0", "a0"), True),        # a bool is no number
     (("cal_bit",), 2),
     (("ota_offset", "10_1", "vos_sigma_v"), 0.0),
+    (("ota_offset", "20_1"), None),       # one state's entry missing
 ])
 def test_bad_value_raises(tmp_path, path, value):
     p = params()

@@ -1,5 +1,7 @@
 """The readings of the model's parameters (model/extract.py) on data with known answers,
-and on data that they must refuse."""
+and on data that they must refuse. Every pytest.approx sets abs (abs=0 for a relative
+check): its default of 1e-12 would pass any fitted capacitance or noise density
+(tests/test_model.py: test_every_approx_sets_abs)."""
 import math
 import os
 import sys
