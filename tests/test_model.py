@@ -320,7 +320,7 @@ def test_sampled_noise_adds_ktc_of_both_capacitors():
 
 
 def one_pole(r1, c2, r3=R3, cs=1e-12):
-    """The stage reduced to one pole on each side: an ideal OTA, R2 of 1 mohm (x sits at
+    """The stage reduced to one pole on each side: an ideal OTA, R2 of 1 milliohm (x sits at
     the virtual ground), C1 negligible, Cc a short, Rs 1 uohm, the OTA's noise negligible
     (1 fV/rtHz). Each output is then R3 with C2 across it, driven by the noise currents
     into the virtual ground: R3's own 4kT/R3 and R1's 4kT/R1, so each side's output
