@@ -71,7 +71,7 @@ module giasdc_cfg_tb;
     checks++;
     if (got !== exp) begin
       mismatches++;
-      $display("MISMATCH t=%0t ns %s: got %b, expected %b", $time, what, got, exp);
+      $display("MISMATCH t=%0.3f ns %s: got %b, expected %b", $realtime, what, got, exp);
     end
   endtask
 
