@@ -6,6 +6,8 @@
 #                     copies of the final netlist, database and parasitics as
 #                     build/flow/giasdc_cfg.{v,odb,spef}. Reruns the whole flow when the
 #                     RTL or a file of flow/ changes (about 45 s from clean, two cores).
+#                     benches/logic.sh runs the Icarus benches on giasdc_cfg.v with the
+#                     kit's cell models (flow-spice, and so the signoff target, builds it).
 #   make flow-spice   build/flow/giasdc_cfg.spice: the final gate netlist on the kit's
 #                     standard cells (tools/gates2spice.py), for ngspice.
 # keep the including Makefile's default goal

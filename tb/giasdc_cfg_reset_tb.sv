@@ -4,8 +4,10 @@
 // be known (0 or 1, never x or z) right after it, through clk edges and an le pulse
 // during reset with sdi = x, after the release, through the two clk edges after the
 // release (sdi still x: the rule ignores their data) and through a first frame and its
-// load. Each output read that is x or z counts once; every one is printed. The last line
-// is the summary that benches/logic.sh reads.
+// load. Each output read that is x or z counts once; every one is printed. The outputs
+// just before rst_n falls are printed on a POWERUP line and not counted: they are x when
+// the registers start unknown, which shows that the test starts from power-up. The last
+// line is the summary that benches/logic.sh reads.
 `timescale 1ns / 1ps
 module giasdc_cfg_reset_tb;
   localparam real T = 20.0;  // clk period, ns (50 MHz)
@@ -24,7 +26,7 @@ module giasdc_cfg_reset_tb;
       checks++;
       if (v[i] !== 1'b0 && v[i] !== 1'b1) begin
         unknown++;
-        $display("UNKNOWN t=%0t ns %s: %s = %b", $time, ctx,
+        $display("UNKNOWN t=%0.3f ns %s: %s = %b", $realtime, ctx,
                  i == 2 ? "bw10" : (i == 1 ? "cal" : "sdo"), v[i]);
       end
     end
@@ -38,8 +40,20 @@ module giasdc_cfg_reset_tb;
     #(T/4);
   endtask
 
+  // Before reset: the outputs that are unknown, counted apart (the test starts from there)
+  integer powerup_unknown = 0;
+  task automatic powerup;
+    logic [2:0] v;
+    v = {bw10, cal, sdo};
+    for (int i = 0; i < 3; i++)
+      if (v[i] !== 1'b0 && v[i] !== 1'b1) powerup_unknown++;
+    $display("POWERUP giasdc_cfg_reset_tb bw10 %b cal %b sdo %b unknown %0d",
+             bw10, cal, sdo, powerup_unknown);
+  endtask
+
   initial begin
-    #(2*T) rst_n = 1'b0;                  // assert with clk stopped
+    #(2*T-1) powerup();
+    #1 rst_n = 1'b0;                      // assert with clk stopped
     #1 known("rst_n asserted");
     #(T) known("rst_n held");
     clk_pulse(1'bx, "clk edge 1 in reset, sdi x");
