@@ -96,3 +96,15 @@ def test_fill(tmp_path):
         doc.write_text(bad)
         assert subprocess.run(args, cwd=ROOT, capture_output=True, text=True).returncode != 0
         assert doc.read_text() == bad
+
+
+def test_gate_level_logic_figures_name_the_gate_netlist():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("results_table", TOOL)
+    rt = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rt)
+    cfg = {"bench": [{"name": "logic", "command": "sh benches/logic.sh"}], "cell": []}
+    v = [("tt", 0.0, "configured")]
+    assert rt.source({"figure": "logic.gates_unknown_outputs"}, v, cfg).startswith("routed gate netlist")
+    assert rt.source({"figure": "logic.gates_failures"}, v, cfg).startswith("routed gate netlist")
+    assert rt.source({"figure": "logic.unknown_outputs"}, v, cfg) == "RTL (Icarus)"

@@ -47,6 +47,11 @@ COMMAND_SOURCES = {
     "logic": "RTL (Icarus)",
     "flow": "gate netlist (OpenROAD flow)",
 }
+# command figures whose source differs from their bench's, by the figure's full name
+FIGURE_SOURCES = {
+    "logic.gates_failures": "routed gate netlist (Icarus, the kit's cell models)",
+    "logic.gates_unknown_outputs": "routed gate netlist (Icarus, the kit's cell models)",
+}
 # decks that simulate no drawn cell, by the bench's name
 DECK_SOURCES = {
     "cfg_gates": "giasdc_cfg's routed gate netlist alone",
@@ -143,6 +148,8 @@ def source(s, v, cfg):
     nets = sorted({n for _, _, n in v})
     # signoff's netlist column says 'configured' for a command bench's figures
     if "command" in kinds.get(bench, {}) or nets == ["configured"]:
+        if s["figure"] in FIGURE_SOURCES:
+            return FIGURE_SOURCES[s["figure"]]
         return COMMAND_SOURCES.get(bench, "command bench %s" % bench)
     if bench in DECK_SOURCES:
         return DECK_SOURCES[bench]
