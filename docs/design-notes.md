@@ -429,3 +429,59 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   levels were wrong. Fix: `0*unitvec(10)`.
 - ngspice trap met in benches/curves.sp (no failure of the design): `set mode = 20m` stores
   0.02, so the bench names its files and figures bw20 and bw10.
+
+## 22. The core again: a CM loop with no positive loop beside it; first candidate, not adopted
+
+The design review of the drawn core (findings R3-1 and R3-2) asks for a core whose CM
+probe reads the CMFB loop alone (DR-3 as worded), pm_cm of at least 55 deg with a positive
+return ratio, an OTA DC gain of at least 60 dB and the tail saturated with 50 mV to spare.
+This note records the analysis and the first candidate (docs/records/ota_candidate.spice,
+a record, not the product: xschem/giasdc_ota.sch is unchanged).
+
+- Analysis. With both inputs AC-coupled the MFB ties the OTA's input CM to its output CM
+  at DC, so with the probe open the rest of the circuit is a CM loop of gain B = (the
+  OTA's input-CM to output-CM gain). DR-3 asks -0.41 < B < 0.29. In any two-stage core
+  whose first stage sets the second stage's current (a CM-diode load mirrored into M6),
+  B = lambda_tail / lambda_out: the tail's relative output conductance over the output
+  stage's, whatever the CMFB does. Measured on the kit (plain ngspice DC sweeps, 27 C and
+  ss 0 C): NMOS gds at 100 uA, L = 2 um, is 54 uS at VDS 0.2 V and 38 uS at 0.3 V
+  (lambda about 0.4 to 0.5 /V), and a cascode tail at the headroom there is (bottom device
+  at about 0.09 V) still 15 to 26 uS at 155 uA: B stays about 1 to 1.5. The CMFB's own
+  gain A does not enter B, so a stronger CMFB does not help, and injecting the CMFB at the
+  first stage (as now) gives B / A = g_tail / (2 Gm_cmfb), which needs Gm_cmfb about 55
+  times g_tail for A at 30 dB.
+- Candidate. First stage: NMOS pair 80/2 um in 20 um fingers (the kit's narrow-width
+  effect raises Vth: 0.338 V with 5 um fingers against 0.302 V with 20 um ones at ss 0 C,
+  50 uA); tail 12 units of 8/1 um (reference alike); PMOS loads 40/0.5 um whose gates sit
+  on vcm1, the average of o1n and o1p through two rhigh resistors (CM-diode loads: the
+  first stage holds its own CM); a cross-coupled 1/0.5 um PMOS pair cancels part of the
+  first stage's output conductance (1.2 uA, 17 uS against about 35 uS). Second stage: M6
+  200/0.5 um, a mirror of the loads, 247 uA at tt. The CM loop through the tail is
+  cancelled by feed-forward: a replica M5 of M6 (gate on vcm1, behind a 200 kohm / 1.35 pF
+  low-pass) feeds an NMOS diode M8 whose gate drives the sinks M7 (100/2 um), so that the
+  sinks follow every change of the first stage's current in M6's ratio. The CMFB acts at
+  the outputs: a PMOS source M6C on each output (about 8 % of the output current) from the
+  cmfb_o diode, with a fast degenerated pair and a slow path (low-pass, five-transistor
+  amplifier, M26 into the diode) for the DC gain.
+- Figures (OTA alone, plain deck with the ota bench's load and DC loop): A0 64.1 dB at
+  tt, 63.6 at ss 1.08 V 0 C, 63.8 at ff 1.32 V 85 C (row ota_a0 today 44 dB, drawn core
+  46.4 to 46.9); output CM 4 to 8 mV under vocm; tail VDS 317 / 219 / 427 mV against the
+  model's vdss 131 / 119 / 155 mV at tt / ss / ff. Stage (stab bench, schematic, tt 0 and
+  85 C, both modes): dr3_probe_err_db -0.10 to -0.56 dB (row +-3 dB: met, was -25.9 to
+  -33.5), lg_tail_db (B) -23.4 to -38.4 dB, lg_cmfb_db 35.8 to 38.5 dB, the return ratio's
+  phase at 1 kHz within 1 deg of 0 (positive). Not met: pm_cm 32.5 deg (20 MHz mode, cal
+  0, tt 0 C; 41.8 at 85 C; 75 to 88 deg in the 10 MHz mode), pm_dm fell to 61.8 deg (M6's
+  gate is 100 um2 against 5 um2).
+- What moved pm_cm (all stab at tt, schematic, 20 MHz mode, cal 0, 0 C): the CMFB loop
+  alone (the OTA's gates held) already turns its phase from -91 deg at 3 MHz to -154 deg at
+  10 MHz and -243 deg at 20 MHz in the 20 MHz mode, and not in the 10 MHz mode (-105 deg at
+  10 MHz): the cause sits in the OTA's CM path at full current, not in the tail loop. A
+  faster CMFB (10 MHz crossing) gave 16 deg; a slower one (4 to 5 MHz) 19 to 59 deg with
+  A down to 27 dB in the 10 MHz mode until the feed-forward's ratio was centred (the slow
+  path had run out of range: M26 at 0.45 uA); the vcm1 caps 6.25 times larger gave 4 deg, and
+  without them the 10 MHz mode fell to -6 deg; the feed-forward behind a low-pass 25 to 33 deg.
+- Next: trace the CM path's phase at full current (the Miller capacitors carry the output
+  CM into o1, where the CM-diode and the feed-forward answer it with different delays),
+  for example with the Miller network's CM part split off, then the corners, the bias
+  (R3-3) and the layout. Until then the stage keeps the core of notes 11 to 21 and the
+  rows of R3-1 and R3-2 stand in signoff/pending.
