@@ -69,7 +69,7 @@ in both modes. On this revision's runs the rule keeps cal = 0 at tt and ss and c
 ## Configuration sequence
 
 From the load rule in rtl/giasdc_cfg.sv and its benches (tb/giasdc_cfg_tb.sv: two channels
-in a chain at 50 MHz; tb/giasdc_cfg_reset_tb.sv: no unknown output from power-up on):
+in a chain at 50 MHz; tb/giasdc_cfg_reset_tb.sv: no unknown output after reset, on the RTL and on the routed gate netlist with the kit's cell models in Icarus):
 
 1. At power-up, hold rst_n low (clk may be stopped): every channel is in the 20 MHz mode with
    cal = 0; set iref to 8 uA.

@@ -42,3 +42,21 @@ held for the plan.
 | R2-3 | the configuration register's load sequence could be read in conflicting ways (bit order, whether le needs a clk edge, clk edges needed after reset release) | giasdc_cfg (rtl/giasdc_cfg.sv) follows that rule: bw10 first, le copies with clk stopped, two clk edges after rst_n release; tb/giasdc_cfg_tb.sv tests the host sequence with clk stopped, every frame after every other, a chain of two, le high holding and a reset mid-transfer against a reference model; tb/giasdc_cfg_reset_tb.sv fails on any unknown output; the routed gate netlist runs in func, cfg and cfg_gates | logic: 2952 checks, failures 0; reset test: 45 checks, unknown_outputs 0; flow: violations 0, setup slack 4.325 ns, hold slack 0.0723 ns (slow and fast, 5 % derate); the planted logic fault (le sampled by clk) is caught by logic_bench; cfg_gates_load met at tt, ss, ff |
 
 The runs: figures with no other run named come from the sign-off run inside `.ci/run` on a clean clone of commit 9361dd7 (corners tt, ss and ff with the rows' `at` points; offset at tt and the CM rows at tt and ss with 30 fixed-seed mismatch samples), with giasdc_ota simulated from its drawn layout's extraction (capacitance, parallel units merged: design-notes.md, note 15) and the other leaves from their schematics. Figures marked signoff sim come from `signoff sim signoff/giasdc.toml BENCH --corner C` on the working tree after commit 587d631 (the same circuit and layout but for the 10 MHz mode's C1 step, which is off in the 20 MHz mode those runs read); the crossings' figures from docs/crossings.md (commit 9361dd7). The dev runs named in design-notes.md were plain ngspice decks outside the project.
+
+## Findings of the review of the drawn core (R3-1 to R3-10)
+
+Each finding, what was done, and the run or test that shows it; a finding not built yet
+stands in signoff/pending under its key.
+
+| id | finding | test or run | figure now |
+|---|---|---|---|
+| R3-1 | the CM loop stands on a positive loop through a tail at the edge of triode | not built in the product (pending r3_1_cm_core, giasdc:spec:dr3_probe); first candidate in docs/records/ota_candidate.spice, analysis in design-notes.md note 22 | candidate, stab bench on the schematic at tt: dr3_probe_err_db -0.10 to -0.56 dB, lg_tail_db -23.4 to -38.4 dB, lg_cmfb_db 35.8 to 38.5 dB, but pm_cm 32.5 deg (20 MHz mode, 0 C): not adopted |
+| R3-2 | the second stage at L = 0.13 um; OTA gain 47 dB | not built in the product (pending r3_2_gain_sfdr) | candidate (OTA alone, schematic): A0 63.6 to 64.1 dB at tt, ss, ff; M6 at L = 0.5 um |
+| R3-3 | ibn's pole in band; MBP's branch unused | not built (pending r3_3_bias_node) | - |
+| R3-4 | the drawn core's supply through one via | see the drawn core's rows in signoff/giasdc_ota.toml and docs/layout.md | as docs/layout.md states |
+| R3-5 | the routing not mirror-symmetric | see the drawn core's rows in signoff/giasdc_ota.toml and docs/layout.md | as docs/layout.md states |
+| R3-6 | the model's tests could not fail | every approx on a value under 1e-9 sets abs (a test reads the files for it); known answers for the folded noise (kT/C), the sampled noise and SNR, HD3 in the linear-settling limit, the held value's slew direction, the noise gains near f0 and the loop gain with the input capacitance; nine planted slips (tests/model_slips/) applied to a copy of model/ by tests/test_model_slips.py; the ota deck's source model written from benches/lib/stage.spice; each state's offset corrected with its own A0 | pytest: all nine slips caught (the failing tests listed in each patch), no listed miss |
+| R3-7 | documents that disagree with their runs | in part (pending r3_7_documents): the reset claim below; the tables are from the run each names | - |
+| R3-8 | the reset claim on the RTL only | benches/logic.sh runs the reset test and the self-checking bench on the flow's routed gate netlist (the one func, cfg and cfg_gates simulate) with the kit's sg13g2_stdcell.v and sg13g2_udp.v in Icarus, zero delay, flip-flops starting at x; project rows logic_reset_gates and logic_bench_gates; tests/test_logic_bench.py for a missing or wrong netlist | gates: reset test 45 checks, gates_unknown_outputs 0; bench 2952 checks, gates_failures 0; the outputs are x before reset (3 of 3); in copies of the netlist, the output register without reset gave 10 unknown outputs, the synchroniser without reset 38, an x into the cal output buffer 15 (runs by hand, not committed) |
+| R3-9 | a schematic that shows its circuit | not built (pending r3_9_schematic): to be drawn with the mended core | - |
+| R3-10 | the benches stopped under a path with capitals | every deck passes its path with `setcs sourcepath` (ngspice lowercases `set`); tests/test_deck_paths.py runs each deck's line under a copy of benches/lib in a folder Work/Giasdc | the test fails on the old decks (13 of 13) and passes on these |
