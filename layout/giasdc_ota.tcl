@@ -1,19 +1,31 @@
 # giasdc_ota: the drawn core (fully differential two-stage Miller OTA and its two-path CMFB).
 # Run from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/giasdc_ota.tcl
-# Writes build/layout/giasdc_ota.gds; layout/extblock.py then adds the EXTBlock that Magic
-# leaves out of rppd and rhigh, and the nSD it leaves out of rhigh. Devices are the kit's
-# Magic generators (sg13g2::*); this script only places them and draws straight wires:
-#   - every device is split into units (a generator cell of nf fingers), placed in rows;
+# Writes build/layout/giasdc_ota.gds and build/layout/giasdc_ota.twins (the mirror twins of
+# the nets, read by benches/symmetry.py); layout/extblock.py then adds the EXTBlock that
+# Magic leaves out of rppd and rhigh, and the nSD it leaves out of rhigh. Devices are the
+# kit's Magic generators (sg13g2::*); this script places them and draws straight wires:
+#   - every device is split into units (a generator cell of nf fingers), placed in rows that
+#     are mirror images about the core's vertical axis x = 0 (the P half on the left); a unit
+#     right of the axis takes its pins mirrored;
 #   - every pin goes straight up (gates, resistor tops, upper caps) or down (sources, drains,
 #     resistor bottoms, lower caps) in Metal1 to a Metal2 track of its net in the channel
 #     above or below the row; the well net (vss in n rows, vdd in p rows) lands on the
-#     Metal1 tap strip that closes each channel;
-#   - a net that is in more than one channel gets one vertical Metal3 column with Via2 on
-#     each of its tracks; tap strips of a well region are joined by Metal1 rails at both ends.
-# To change the circuit, edit the two tables below (devices, rows) and rerun make layout.
+#     tap strip that closes each channel;
+#   - the wiring is routed for the left half and drawn mirrored, a net becoming its mirror
+#     twin (list twins below; every other net is common to both halves). A twin net's tracks
+#     and Metal3 columns lie in its half, and its image in the other half is its twin's; a
+#     twin pair whose devices sit in both halves is joined across the axis once, by two
+#     crossing tracks between well-net shields. A common net's tracks straddle the axis or
+#     come in mirrored pairs, its columns on the axis or in mirrored pairs;
+#   - supply: Metal2 over every tap strip (Via1 every micron), two Metal3 straps (2 um) for
+#     each supply across its rows with Via1/Via2 arrays at each of its tap strips, and a 2 um
+#     Metal3 bar along the bottom (vss) and the top (vdd) edge, where the ports are labelled.
+# To change the circuit, edit the tables below (devices, rows, and the lists of section 3)
+# and rerun make layout. The script stops (status 1) when the rows are not mirror images.
 
-# Any error (a device table that does not add up, no free column, ...) ends Magic with status 1.
+# Any error (a device table that does not add up, rows that are no mirror images, no free
+# column, ...) ends Magic with status 1.
 if {[catch {
 
 drc off
@@ -27,13 +39,16 @@ set topcell giasdc_ota
 #   nmos/pmos: w = finger width, nf = fingers in one unit, units = unit cells drawn;
 #              total width w*nf*units = schematic w*ng*m; nets = drain gate source
 #              (body: vss for nmos, vdd for pmos). Unit fingers: drain, source, drain, ...
+#              (mirrored right of the axis)
 #   rppd, rhigh: w, l = one straight segment; units = segments in series; nets = a b
 #              (segment 1 runs up from a, segment 2 down, ...; the last ends on b)
 #   cmim:      w l of the plate; nf, units unused; nets = top bottom (top plate first)
 # Units against the schematic (build/netlist/giasdc_ota.spice), and why:
-#   MT, M23, M7P, M7N, M13A/B, MBN: the schematic's 2/1 um units, two to a cell where the
-#     count is even (shared source), one where it is odd;
-#   M1, M2 (60/1, 16 fingers of 3.75 um): 4 units of 4 fingers, the four a cross-quad needs;
+#   MT, M23, M13A/B, MBN: the schematic's 2/1 um units, two to a cell where the count is
+#     even (shared source), one where it is odd;
+#   M7P, M7N (30 x 2/1 um each): 10 units of 3 fingers, five of each in each sink row, so
+#     that each row is a mirror image with P and N exchanged;
+#   M1, M2 (60/1, 16 fingers of 3.75 um): 4 units of 4 fingers, two of each in each pair row;
 #   M11, M12 (20/1, 8 fingers of 2.5 um) and M21, M22 (40/1, 8 fingers of 5 um): 4 units of
 #     2 fingers each, a cross-quad for each pair;
 #   MK1, MK2 (1/8): one finger each; M6P, M6N (40/0.13, 8 fingers of 5 um): 4 units of 2
@@ -47,8 +62,8 @@ set devices {
     M23   nmos 2    1    2 2  {sc ibn vss}
     M1    nmos 3.75 1    4 4  {o1n vip tail}
     M2    nmos 3.75 1    4 4  {o1p vin tail}
-    M7P   nmos 2    1    2 15 {vop ibn vss}
-    M7N   nmos 2    1    2 15 {von ibn vss}
+    M7P   nmos 2    1    3 10 {vop ibn vss}
+    M7N   nmos 2    1    3 10 {von ibn vss}
     M13A  nmos 2    1    1 2  {sa ibn vss}
     M13B  nmos 2    1    1 2  {sb ibn vss}
     M11   nmos 2.5  1    2 4  {cmfb_o vcms sa}
@@ -80,21 +95,24 @@ set devices {
 # ------------------------------------------------------------------------------------------
 # 2. Rows, bottom to top: name well pattern. Well n: p substrate, ptap strips (vss);
 # well p: n-well, ntap strips (vdd). Pattern tokens, left to right:
-#   DEV      the next unit of DEV
+#   DEV      the next unit of DEV; DEV.K its unit K (a resistor's segment K)
 #   -DEV     a dummy unit shaped like DEV, all its pins on the well net; -DEV:N with N fingers
 #   A/B      cap A below cap B, stacked
-#   |        a wider gap between groups
-# Every unit of every device must be used exactly once.
+#   |        a wider gap between groups, with a well-net Metal1 line from tap strip to tap
+#            strip in it (a shield between the groups' risers)
+# Every unit of every device must be used exactly once. Each row must be its own mirror
+# image about its middle, a device of the P half facing its twin (M1 facing M2, M7P facing
+# M7N, ...) and a common device facing itself; the script checks it pin by pin.
 # ------------------------------------------------------------------------------------------
 proc rep {n args} { set r {}; for {set i 0} {$i < $n} {incr i} { set r [concat $r $args] }; return $r }
 
 set rows [list \
-    [list sink_a n [concat -M7P [rep 7 M7P M7N] M7P -M7P]] \
-    [list sink_b n [concat -M7N [rep 7 M7N M7P] M7N -M7N]] \
+    [list sink_a n [concat -M7P [rep 5 M7P M7N] -M7P]] \
+    [list sink_b n [concat -M7P [rep 5 M7N M7P] -M7P]] \
     [list tail   n {MK1 | -M13A M13A M13B | -MT MT MT M23 MT MBN MT M23 MT MT -MT | M13B M13A -M13A | MK2}] \
-    [list pair_b n {-M21:1 M22 M21 | -M11:1 M12 M11 | -M1:1 M2 M1 M1 M2 -M1:1 | M11 M12 -M11:1 | M21 M22 -M21:1}] \
-    [list pair_a n {-M21:1 M21 M22 | -M11:1 M11 M12 | -M1:1 M1 M2 M2 M1 -M1:1 | M12 M11 -M11:1 | M22 M21 -M21:1}] \
-    [list lp     n {RZP RCP RCN RCP RDG | RLP RLP | CLP | RLP RLP | RDG RCN RCP RCN RZN}] \
+    [list pair_b n {-M21:1 M22 M21 | -M11:1 M12 M11 | -M1:1 M1 M2 | M1 M2 -M1:1 | M11 M12 -M11:1 | M21 M22 -M21:1}] \
+    [list pair_a n {-M21:1 M21 M22 | -M11:1 M11 M12 | -M1:1 M2 M1 | M2 M1 -M1:1 | M12 M11 -M11:1 | M22 M21 -M21:1}] \
+    [list lp     n {RZP RCP RCP RCP | RDG | RLP RLP | CLP | RLP RLP | RDG | RCN.3 RCN.2 RCN.1 RZN}] \
     [list caps   n {CCP CCMP | CCMN CCN}] \
     [list second p [concat -MBP MBP | -M6P [rep 4 M6P M6N] -M6N | -MBP -MBP]] \
     [list loads  p [concat -M14 M14 M15 M14 M15 | -M3 [rep 6 M3 M4] -M4 | M15 M14 M15 M14 -M14]] \
@@ -103,14 +121,31 @@ set rows [list \
 set ports {vip vin vop von vocm cmfb_o cmfb_i ibn ibp vdd vss}
 
 # ------------------------------------------------------------------------------------------
-# 3. Dimensions (um)
+# 3. Symmetry, output current and shields
+#   twins:      pairs of nets that are each other's mirror image, P half (left) first. Every
+#               net not listed is common to both halves. The segment nodes of resistors are
+#               paired by the script, from where they are drawn.
+#   wide:       nets that carry the output stage's current: 0.7 um tracks and columns and at
+#               least two cuts at every via.
+#   shielded, aggressors: in a channel where both have tracks, a well-net track runs
+#               between them, and their columns keep a column pitch apart where there is
+#               room (Tcl string match patterns).
+# ------------------------------------------------------------------------------------------
+set twins      {vip vin  vop von  o1n o1p  zp zn}
+set wide       {vop von}
+set shielded   {o1n o1p}
+set aggressors {tail cmfb_o cmfb_i dd sa sb sc vcms vcmsl vocm RDG_* RLP_*}
+
+# ------------------------------------------------------------------------------------------
+# 4. Dimensions (um)
 # ------------------------------------------------------------------------------------------
 set GAP     0.40   ;# between unit cells in a row
 set GAPR    0.50   ;# between resistor segments
 set GAPG    1.50   ;# between groups (|)
 set TW      0.30   ;# Metal2 track and Metal3 column width
-set TP      0.60   ;# track pitch
-set CP      0.80   ;# column pitch
+set WW      0.70   ;# the same for the nets in wide (two Via1 cuts in its height)
+set TP      0.60   ;# track pitch (a wide track takes two)
+set CSP     0.50   ;# space between columns
 set CH1     0.50   ;# device edge to first track
 set CH2     0.45   ;# last track to tap strip
 set TAPH    0.40   ;# tap strip diffusion height
@@ -119,6 +154,9 @@ set NPGAP   1.60   ;# ptap strip to ntap strip across the n-well edge
 set NWOV    0.60   ;# n-well beyond the ntap strips
 set EDGE    1.20   ;# outer units to the rails
 set RAILW   0.60   ;# Metal1 rail width
+set OVW     0.70   ;# Metal2 over each tap strip (0.3 um from the outer tracks, as a shield is)
+set STRAPW  2.00   ;# Metal3 supply straps and edge bars
+set EPS     0.003  ;# two places closer than this are one
 
 # ------------------------------------------------------------------------------------------
 # Drawing helpers
@@ -128,25 +166,57 @@ proc rect {layer x0 y0 x1 y1} {
     box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
     paint $layer
 }
-# pads hold 0.144 um2 (M2.d..M5.d): 0.5 along a track or column
-proc via1 {x y} { rect metal1 [expr $x-0.13] [expr $y-0.15] [expr $x+0.13] [expr $y+0.15]
-                  rect metal2 [expr $x-0.25] [expr $y-0.15] [expr $x+0.25] [expr $y+0.15]
-                  rect via1   [expr $x-0.10] [expr $y-0.10] [expr $x+0.10] [expr $y+0.10] }
-proc via2 {x y} { rect metal2 [expr $x-0.25] [expr $y-0.15] [expr $x+0.25] [expr $y+0.15]
-                  rect metal3 [expr $x-0.15] [expr $y-0.25] [expr $x+0.15] [expr $y+0.25]
-                  rect via2   [expr $x-0.10] [expr $y-0.10] [expr $x+0.10] [expr $y+0.10] }
-proc via3 {x y} { rect metal3 [expr $x-0.2] [expr $y-0.2] [expr $x+0.2] [expr $y+0.2]
-                  rect metal4 [expr $x-0.2] [expr $y-0.2] [expr $x+0.2] [expr $y+0.2]
-                  rect via3   [expr $x-0.10] [expr $y-0.10] [expr $x+0.10] [expr $y+0.10] }
-proc via4 {x y} { rect metal4 [expr $x-0.2] [expr $y-0.2] [expr $x+0.2] [expr $y+0.2]
-                  rect metal5 [expr $x-0.4] [expr $y-0.4] [expr $x+0.4] [expr $y+0.4]
-                  rect via4   [expr $x-0.10] [expr $y-0.10] [expr $x+0.10] [expr $y+0.10] }
-proc via5 {x y} { rect metal6 [expr $x-0.82] [expr $y-0.82] [expr $x+0.82] [expr $y+0.82]
-                  rect via5   [expr $x-0.40] [expr $y-0.40] [expr $x+0.40] [expr $y+0.40] }
-proc label_at {name layer x y} {
+# Vias. A plain via has one cut; with w 1 (a net in wide) Via1 has two cuts one above the
+# other (the 0.7 um track holds them), Via2 to Via4 two by two and TopVia1 two side by side.
+# Pads hold 0.144 um2 (M2.d..M5.d): 0.5 along a track or column.
+proc via1 {x y {w 0}} {
+    if {$w} {
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.375}] [expr {$x+0.13}] [expr {$y+0.375}]
+        rect metal2 [expr {$x-0.25}] [expr {$y-0.35}] [expr {$x+0.25}] [expr {$y+0.35}]
+        rect via1   [expr {$x-0.10}] [expr {$y-0.325}] [expr {$x+0.10}] [expr {$y+0.325}]
+    } else {
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
+        rect metal2 [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}]
+        rect via1   [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    }
+}
+proc via2 {x y {w 0}} {
+    if {$w} {
+        rect metal2 [expr {$x-0.4}] [expr {$y-0.35}] [expr {$x+0.4}] [expr {$y+0.35}]
+        rect metal3 [expr {$x-0.35}] [expr {$y-0.4}] [expr {$x+0.35}] [expr {$y+0.4}]
+        rect via2   [expr {$x-0.325}] [expr {$y-0.325}] [expr {$x+0.325}] [expr {$y+0.325}]
+    } else {
+        rect metal2 [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}]
+        rect metal3 [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}]
+        rect via2   [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    }
+}
+proc via3 {x y {w 0}} {
+    set h [expr {$w ? 0.4 : 0.2}]; set c [expr {$w ? 0.325 : 0.10}]
+    rect metal3 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    rect metal4 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    rect via3   [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+}
+proc via4 {x y {w 0}} {
+    set h [expr {$w ? 0.4 : 0.2}]; set c [expr {$w ? 0.325 : 0.10}]; set h5 [expr {$w ? 0.5 : 0.4}]
+    rect metal4 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    rect metal5 [expr {$x-$h5}] [expr {$y-$h5}] [expr {$x+$h5}] [expr {$y+$h5}]
+    rect via4   [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+}
+proc via5 {x y {w 0}} {
+    if {$w} {
+        rect metal5 [expr {$x-0.8}] [expr {$y-0.4}] [expr {$x+0.8}] [expr {$y+0.4}]
+        rect metal6 [expr {$x-1.1}] [expr {$y-0.82}] [expr {$x+1.1}] [expr {$y+0.82}]
+        rect via5   [expr {$x-0.73}] [expr {$y-0.31}] [expr {$x+0.73}] [expr {$y+0.31}]
+    } else {
+        rect metal6 [expr {$x-0.82}] [expr {$y-0.82}] [expr {$x+0.82}] [expr {$y+0.82}]
+        rect via5   [expr {$x-0.40}] [expr {$y-0.40}] [expr {$x+0.40}] [expr {$y+0.40}]
+    }
+}
+proc label_at {name layer x y {port 1}} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
     label $name c $layer
-    port make
+    if {$port} { port make }
 }
 
 # A generator cell, made once for each parameter set and renamed after it.
@@ -210,7 +280,9 @@ proc mosunit {type w l nf nets} {
         lappend pins [list $net s $x [expr {-0.095 - ($w / 2.0 - 0.07) + 0.10}] m1]
     }
     lappend pins [list $gnet n 0 [expr {$w / 2.0 + 0.125}] m1]
-    return [list [list [list $cn 0 0]] [list $llx $lly $urx $ury] $pins]
+    # the cell's box, made symmetric about the gate so that mirrored units line up
+    set hw [expr {max(-$llx, $urx)}]
+    return [list [list [list $cn 0 0]] [list -$hw $lly $hw $ury] $pins]
 }
 
 proc resunit {type w l anet bnet up} {
@@ -218,7 +290,8 @@ proc resunit {type w l anet bnet up} {
     set yh [expr {$l / 2.0 + 0.28}]
     if {$up} { set pins [list [list $anet s 0 -$yh m1] [list $bnet n 0 $yh m1]] } \
     else     { set pins [list [list $anet n 0 $yh m1] [list $bnet s 0 -$yh m1]] }
-    return [list [list [list $cn 0 0]] [list $llx $lly $urx $ury] $pins]
+    set hw [expr {max(-$llx, $urx)}]
+    return [list [list [list $cn 0 0]] [list -$hw $lly $hw $ury] $pins]
 }
 
 # caps: list of {name topside botside} stacked bottom to top: the channel (n or s) that
@@ -252,15 +325,19 @@ proc capunit {caps} {
 }
 
 # ------------------------------------------------------------------------------------------
-# Build the unit list of each row and place it in x (rows centred on x = 0).
+# Build the unit list of each row and place it in x (rows centred on x = 0). A unit right
+# of the axis takes its pins mirrored (x -> -x): a MOS unit's drains and sources change
+# places, a cap's tabs change quarters. A cap on the axis gets its tabs in both quarters.
 # ------------------------------------------------------------------------------------------
 proc wellnet {well} { return [expr {$well eq "p" ? "vdd" : "vss"}] }
 
+set resnodes {}       ;# the segment nodes of the resistors
 set rowunits {}
 foreach r $rows {
     lassign $r rname well pattern
     set wn [wellnet $well]
     set ulist {}
+    set gaps {}
     set x 0.0
     set prevkind ""
     set gapnext 0
@@ -276,13 +353,18 @@ foreach r $rows {
         } else {
             set dummy [string match -* $tok]
             lassign [split [string trimleft $tok -] :] dn dnf
+            lassign [split $dn .] dn k
             if {![info exists dev($dn)]} { error "row $rname: unknown device $dn" }
             lassign $dev($dn) type w l nf units nets
             if {$dummy && $dnf ne ""} { set nf $dnf }
             if {$type eq "cmim"} { set units 1 }
             if {!$dummy} {
-                set k [incr used($dn)]
-                if {$k > $units} { error "row $rname: more units of $dn than the $units in the table" }
+                if {[incr used($dn)] > $units} { error "row $rname: more units of $dn than the $units in the table" }
+                if {$k eq ""} {
+                    for {set k 1} {[info exists unitdone($dn,$k)]} {incr k} {}
+                }
+                if {$k < 1 || $k > $units || [info exists unitdone($dn,$k)]} { error "row $rname: unit $k of $dn" }
+                set unitdone($dn,$k) 1
             }
             switch $type {
                 nmos - pmos {
@@ -296,6 +378,9 @@ foreach r $rows {
                     lassign $nets a b
                     set na [expr {$k == 1 ? $a : "${dn}_[expr {$k - 1}]"}]
                     set nb [expr {$k == $units ? $b : "${dn}_$k"}]
+                    foreach n [list $na $nb] {
+                        if {$n ni [list $a $b] && $n ni $resnodes} { lappend resnodes $n }
+                    }
                     set u [resunit $type $w $l $na $nb [expr {$k % 2}]]
                     set kind res
                 }
@@ -308,11 +393,11 @@ foreach r $rows {
         lassign [lindex $u 1] llx lly urx ury
         if {$prevkind ne ""} {
             set gap [expr {($kind eq "res" && $prevkind eq "res") ? $::GAPR : $::GAP}]
-            if {$gapnext} { set gap $::GAPG }
+            if {$gapnext} { set gap $::GAPG; lappend gaps [expr {$x + $gap / 2.0}] }
             set x [expr {$x + $gap}]
         }
         set ox [expr {$x - $llx}]
-        lappend ulist [list $ox $u]
+        lappend ulist [list $ox $u $kind]
         set x [expr {$ox + $urx}]
         set prevkind $kind
         set gapnext 0
@@ -321,17 +406,26 @@ foreach r $rows {
     set shift [expr {-$x / 2.0}]
     set cl {}
     foreach e $ulist {
-        lassign $e ox u
+        lassign $e ox u kind
         set ox [expr {$ox + $shift}]
-        # caps right of the axis take their tabs mirrored, so both halves are mirror images
-        if {$ox > 0 && [lindex $u 2 0 4] ne "m1"} {
-            set pins {}
-            foreach pin [lindex $u 2] { lset pin 2 [expr {-[lindex $pin 2]}]; lappend pins $pin }
-            lset u 2 $pins
+        set pins {}
+        foreach pin [lindex $u 2] {
+            set px [lindex $pin 2]
+            if {$ox > $EPS} {
+                lset pin 2 [expr {-$px}]
+            } elseif {$ox > -$EPS && $kind eq "cap" && abs($px) > $EPS} {
+                set mp $pin
+                lset mp 2 [expr {-$px}]
+                lappend pins $mp
+            }
+            lappend pins $pin
         }
+        lset u 2 $pins
         lappend cl [list $ox $u]
     }
-    lappend rowunits [list $rname $well $cl [expr {$shift}] [expr {$x + $shift}]]
+    set gl {}
+    foreach gx $gaps { lappend gl [expr {$gx + $shift}] }
+    lappend rowunits [list $rname $well $cl [expr {$shift}] [expr {$x + $shift}] $gl]
 }
 foreach {name type w l nf units nets} $devices {
     set want [lindex $dev($name) 4]
@@ -344,139 +438,465 @@ foreach r $rowunits {
     set XL [expr {min($XL, [lindex $r 3])}]
     set XR [expr {max($XR, [lindex $r 4])}]
 }
-set XL [expr {$XL - $EDGE - $RAILW}]
-set XR [expr {$XR + $EDGE + $RAILW}]
+set XL [expr {min($XL, -$XR) - $EDGE - $RAILW}]
+set XR [expr {-$XL}]
+
+# ------------------------------------------------------------------------------------------
+# Pins, each {ri side x net kind}: every pin of every unit, the well net's included.
+# ------------------------------------------------------------------------------------------
+set allpins {}
+set ri 0
+foreach r $rowunits {
+    foreach e [lindex $r 2] {
+        lassign $e ox u
+        foreach pin [lindex $u 2] {
+            lassign $pin net side px py kind
+            lappend allpins [list $ri $side [expr {$ox + $px}] $net $kind]
+        }
+    }
+    incr ri
+}
+
+# ------------------------------------------------------------------------------------------
+# The mirror check and the twin map. Each pin at x must face, at -x on the same side of the
+# same row, a pin of its twin net (a common net: of itself). A resistor's segment node takes
+# as its twin the node that faces it. Two common nets may face each other (the two ends of
+# a common resistor drawn across the axis, a common unit on the axis with its drain and
+# source on its two sides, a device beside a dummy): those places are counted and drawn,
+# but a twin net or a segment node out of place stops the script.
+# ------------------------------------------------------------------------------------------
+array set twin {}
+foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
+proc istwin {n} { return [info exists ::twin($n)] }
+proc twinof {n} { return [expr {[info exists ::twin($n)] ? $::twin($n) : $n}] }
+proc isnode {n} { return [expr {$n in $::resnodes}] }
+set asym {}
+array set asymch {}   ;# ch,net: a common net with a pin that faces another net in channel ch
+array set nodetwin {}
+foreach p $allpins {
+    lassign $p ri side x net kind
+    set m ""
+    foreach q $allpins {
+        if {[lindex $q 0] == $ri && [lindex $q 1] eq $side && abs([lindex $q 2] + $x) < 0.01} { set m $q; break }
+    }
+    set rn [lindex [lindex $rowunits $ri] 0]
+    set ch [expr {2 * $ri + ($side eq "n")}]
+    set wn [wellnet [lindex [lindex $rowunits $ri] 1]]
+    if {$m eq ""} {
+        if {[istwin $net] || [isnode $net]} {
+            error "row $rn: pin of $net at x = [g $x] has no pin facing it at x = [g [expr {-$x}]]"
+        }
+        if {$x < 0} { lappend asym "$rn:$net/-" }
+        if {$net ne $wn} { set asymch($ch,$net) 1 }
+        continue
+    }
+    set mnet [lindex $m 3]
+    if {[isnode $net] || [isnode $mnet]} {
+        if {!([isnode $net] && [isnode $mnet])} {
+            error "row $rn: resistor node $net faces $mnet at x = [g [expr {-$x}]]"
+        }
+        if {[info exists nodetwin($net)] && $nodetwin($net) ne $mnet} {
+            error "resistor node $net faces both $nodetwin($net) and $mnet"
+        }
+        set nodetwin($net) $mnet
+        continue
+    }
+    if {$mnet eq [twinof $net]} { continue }
+    if {[istwin $net] || [istwin $mnet]} {
+        error "row $rn: pin of $net at x = [g $x] faces $mnet, not [twinof $net]"
+    }
+    if {$x < -$EPS} { lappend asym "$rn:$net/$mnet" }
+    if {$net ne $wn} { set asymch($ch,$net) 1 }
+}
+foreach n [array names nodetwin] {
+    if {$nodetwin($n) ne $n} { set twin($n) $nodetwin($n) }
+}
+foreach {a b} $twins {
+    foreach n [list $a $b] {
+        set seen 0
+        foreach p $allpins { if {[lindex $p 3] eq $n} { set seen 1; break } }
+        if {!$seen} { error "twin net $n is on no pin" }
+    }
+}
+proc matches {net pats} {
+    foreach pt $pats { if {[string match $pt $net]} { return 1 } }
+    return 0
+}
+proc iswide {n} { return [expr {$n in $::wide}] }
+proc widthof {n} { return [expr {[iswide $n] ? $::WW : $::TW}] }
 
 # ------------------------------------------------------------------------------------------
 # Channels, bottom to top: row ri has channel 2*ri (below it) and 2*ri+1 (above it); its
 # tap strips sit at 2*ri-0.5 and 2*ri+1.5 (rows of one well share a strip). The well net
 # of a row lands on its tap strips, every other net on a Metal2 track of its channel.
+# For the left half's routing: a twin net's pins left of the axis; a common net's pins of
+# both halves folded onto the left (x -> -|x|), so that its tracks cover both.
 # ------------------------------------------------------------------------------------------
-array set netch {}    ;# net -> channels
-array set chpins {}   ;# channel -> {{net x} ...}
-set capobs {}         ;# {channel x net}: cap via stacks (Metal3 pads); x.5: on a tap strip
+array set netL {}     ;# net -> channels with a pin of it left of the axis
+array set netS {}     ;# net -> channels with a pin of it
+array set leftx {}    ;# ch,net -> x of its pins left of the axis (twin nets)
+array set foldx {}    ;# ch,net -> -|x| of its pins (common nets)
+array set chnets {}   ;# ch -> nets with pins in it
+set capobs {}         ;# {channel x net wide}: cap via stacks (Metal3 pads); x.5: on a tap strip
+set offwell {}        ;# vdd or vss on pins of rows of the other well
+foreach p $allpins {
+    lassign $p ri side x net kind
+    set wn [wellnet [lindex [lindex $rowunits $ri] 1]]
+    set ch [expr {2 * $ri + ($side eq "n")}]
+    if {$net eq $wn} {
+        if {$kind ne "m1"} {
+            lappend capobs [list [expr {$side eq "n" ? 2 * $ri + 1.5 : 2 * $ri - 0.5}] $x $net [iswide $net]]
+        }
+        continue
+    }
+    if {$net in {vdd vss} && $net ni $offwell} { lappend offwell $net }
+    if {$kind ne "m1"} { lappend capobs [list $ch $x $net [iswide $net]] }
+    if {![info exists netS($net)] || $ch ni $netS($net)} { lappend netS($net) $ch }
+    if {![info exists chnets($ch)] || $net ni $chnets($ch)} { lappend chnets($ch) $net }
+    if {[istwin $net]} {
+        if {$x < 0} {
+            lappend leftx($ch,$net) $x
+            if {![info exists netL($net)] || $ch ni $netL($net)} { lappend netL($net) $ch }
+        }
+    } else {
+        lappend foldx($ch,$net) [expr {-abs($x)}]
+    }
+}
+set nch [expr {2 * [llength $rowunits]}]
+proc isport {n} { return [expr {$n in $::ports || [twinof $n] in $::ports}] }
+
+# Well regions: {well first_row last_row}; one region a well
+set regions {}
 set ri 0
 foreach r $rowunits {
-    lassign $r rname well cl
-    set wn [wellnet $well]
-    foreach e $cl {
-        lassign $e ox u
-        foreach pin [lindex $u 2] {
-            lassign $pin net side px py kind
-            if {$net eq $wn} {
-                # a cap plate on the well net: its via stack stands on the tap strip
-                if {$kind ne "m1"} {
-                    lappend capobs [list [expr {$side eq "n" ? 2 * $ri + 1.5 : 2 * $ri - 0.5}] [expr {$ox + $px}] $net]
-                }
-                continue
-            }
-            set ch [expr {2 * $ri + ($side eq "n")}]
-            lappend chpins($ch) [list $net [expr {$ox + $px}]]
-            if {![info exists netch($net)] || [lsearch $netch($net) $ch] < 0} { lappend netch($net) $ch }
-            if {$kind ne "m1"} { lappend capobs [list $ch [expr {$ox + $px}] $net] }
-        }
+    set well [lindex $r 1]
+    if {[llength $regions] && [lindex $regions end 0] eq $well} { lset regions end 2 $ri } \
+    else {
+        foreach reg $regions { if {[lindex $reg 0] eq $well} { error "rows of well $well in two regions: put them together" } }
+        lappend regions [list $well $ri $ri]
     }
     incr ri
 }
-set nch [expr {2 * [llength $rowunits]}]
 
-# Columns: a net in more than one channel, a port, or vdd/vss off their own well, gets one
-# Metal3 column over the channels it spans (vdd/vss: down or up to their nearest tap strip),
-# at the free slot nearest the middle of its pins.
-array set col {}      ;# net -> {x chlo chhi tapch}
-set colx_all {}
-set order {}
-foreach net [array names netch] {
-    if {[llength $netch($net)] > 1 || $net in $ports} {
-        lappend order [list $net [expr {[tcl::mathfunc::max {*}$netch($net)] - [tcl::mathfunc::min {*}$netch($net)]}]]
+# ------------------------------------------------------------------------------------------
+# Supply straps: a mirrored pair of Metal3 straps for each well region, over all its rows,
+# as near a quarter of the core's width as the cap via stacks allow.
+# ------------------------------------------------------------------------------------------
+set straps {}         ;# {x lo hi net}: the left strap; its mirror is drawn at -x
+foreach reg $regions {
+    lassign $reg well r0 r1
+    set net [wellnet $well]
+    set lo [expr {2 * $r0 - 0.5}]; set hi [expr {2 * $r1 + 1.5}]
+    set target [expr {$XL / 2.0}]
+    set best ""
+    for {set d 0.0} {$d < -$XL} {set d [expr {$d + 0.1}]} {
+        foreach x [list [expr {$target - $d}] [expr {$target + $d}]] {
+            if {$x < $XL + $RAILW + 0.5 + $STRAPW / 2 || $x > -$STRAPW / 2 - 1.0} { continue }
+            set ok 1
+            foreach ob $capobs {
+                lassign $ob c xo n2 w2
+                if {$n2 ne $net && $c >= $lo && $c <= $hi &&
+                    abs(abs($xo) - abs($x)) < $STRAPW / 2 + ($w2 ? 0.8 : 0.25) + 0.3} { set ok 0; break }
+            }
+            if {$ok} { set best $x; break }
+        }
+        if {$best ne ""} { break }
+    }
+    if {$best eq ""} { error "no room for the $net straps" }
+    lappend straps [list [g $best] $lo $hi $net]
+}
+
+# ------------------------------------------------------------------------------------------
+# Columns. A twin net that is in more than one channel of its half, is a port (or its twin
+# is), or has pins in both halves gets one Metal3 column in the left half (its twin's column
+# is its mirror image). A common net in more than one channel, a port, or vdd/vss off their
+# own well (down or up to their nearest tap strip) gets a column on the axis or a mirrored
+# pair. A twin pair with pins in both halves crosses the axis once, in a channel both nets
+# are in: crossing[N] = channel.
+# ------------------------------------------------------------------------------------------
+array set crossing {}
+array set xcount {}
+set xpairs {}
+foreach n [lsort [array names netL]] {
+    set t [twinof $n]
+    if {[info exists crossing($n)] || ![info exists netL($t)]} { continue }
+    set both {}
+    foreach c $netL($n) { if {$c in $netL($t)} { lappend both $c } }
+    set union [lsort -unique -integer [concat $netL($n) $netL($t)]]
+    if {![llength $both]} { set both $union }
+    set mid [expr {([lindex $union 0] + [lindex $union end]) / 2.0}]
+    set best ""; set bk ""
+    foreach c $both {
+        set k [list [expr {[info exists xcount($c)] ? $xcount($c) : 0}] [expr {abs($c - $mid)}] $c]
+        if {$best eq "" || [lindex $k 0] < [lindex $bk 0] ||
+            ([lindex $k 0] == [lindex $bk 0] && [lindex $k 1] < [lindex $bk 1])} { set best $c; set bk $k }
+    }
+    set crossing($n) $best; set crossing($t) $best
+    incr xcount($best)
+    # P half's net first, as in the twin list
+    if {[lsearch $twins $n] % 2 == 1 || ([lsearch $twins $n] < 0 && [lsearch $twins $t] >= 0 && [lsearch $twins $t] % 2 == 0)} {
+        lappend xpairs [list $t $n $best]
+    } else { lappend xpairs [list $n $t $best] }
+}
+
+array set colch {}    ;# net -> channels its column joins (tap strips as x.5)
+foreach net [lsort [array names netS]] {
+    if {[istwin $net]} {
+        if {![info exists netL($net)]} { continue }
+        set chs $netL($net)
+        if {[info exists crossing($net)] && $crossing($net) ni $chs} { lappend chs $crossing($net) }
+        if {[llength $chs] > 1 || [isport $net] || [info exists crossing($net)]} { set colch($net) $chs }
+    } else {
+        set chs $netS($net)
+        if {$net in $offwell} {
+            # its nearest tap strip of its own well
+            set bd 1e9; set tapch ""
+            set ri 0
+            foreach r $rowunits {
+                if {[wellnet [lindex $r 1]] eq $net} {
+                    foreach t [list [expr {2 * $ri - 0.5}] [expr {2 * $ri + 1.5}]] {
+                        foreach c $chs { if {abs($t - $c) < $bd} { set bd [expr {abs($t - $c)}]; set tapch $t } }
+                    }
+                }
+                incr ri
+            }
+            lappend chs $tapch
+        }
+        if {[llength $chs] > 1 || $net in $ports} { set colch($net) $chs }
     }
 }
-foreach o [lsort -decreasing -integer -index 1 [lsort -index 0 $order]] {
-    set net [lindex $o 0]
-    set lo [tcl::mathfunc::min {*}$netch($net)]
-    set hi [tcl::mathfunc::max {*}$netch($net)]
-    set tapch ""
-    if {$net in {vss vdd}} {
-        set bd 1e9
-        set ri 0
-        foreach r $rowunits {
-            if {[wellnet [lindex $r 1]] eq $net} {
-                foreach t [list [expr {2 * $ri - 0.5}] [expr {2 * $ri + 1.5}]] {
-                    foreach c $netch($net) { if {abs($t - $c) < $bd} { set bd [expr {abs($t - $c)}]; set tapch $t } }
-                }
-            }
-            incr ri
+
+set physcols {}       ;# {x w lo hi net}: every column drawn
+proc colconflict {x w lo hi net soft} {
+    foreach pc $::physcols {
+        lassign $pc x2 w2 lo2 hi2 n2
+        if {$lo > $hi2 || $lo2 > $hi} { continue }
+        set need [expr {($w + $w2) / 2.0 + $::CSP}]
+        if {$soft && (([matches $net $::shielded] && [matches $n2 $::aggressors]) ||
+                      ([matches $net $::aggressors] && [matches $n2 $::shielded]))} {
+            set need [expr {$need + 0.8}]
         }
-        set lo [expr {min($lo, $tapch)}]; set hi [expr {max($hi, $tapch)}]
+        if {abs($x - $x2) < $need - 0.001} { return 1 }
     }
+    foreach s $::straps {
+        lassign $s xs lo2 hi2
+        if {$lo > $hi2 || $lo2 > $hi} { continue }
+        foreach xx [list $xs [expr {-$xs}]] {
+            if {abs($x - $xx) < ($w + $::STRAPW) / 2.0 + $::CSP - 0.001} { return 1 }
+        }
+    }
+    foreach ob $::capobs {
+        lassign $ob c xo n2 w2
+        if {$n2 ne $net && $c >= $lo && $c <= $hi && abs($x - $xo) < $w / 2.0 + ($w2 ? 0.4 : 0.25) + 0.3} { return 1 }
+    }
+    return 0
+}
+
+array set col {}      ;# net -> {x lo hi tapch}: x <= 0, its left column (0: on the axis)
+set order {}
+foreach net [array names colch] {
+    set lo [tcl::mathfunc::min {*}$colch($net)]
+    set hi [tcl::mathfunc::max {*}$colch($net)]
+    lappend order [list $net [expr {$hi - $lo}] [iswide $net]]
+}
+foreach o [lsort -decreasing -integer -index 2 [lsort -decreasing -real -index 1 [lsort -index 0 $order]]] {
+    set net [lindex $o 0]
+    set w [widthof $net]
+    set lo [tcl::mathfunc::min {*}$colch($net)]
+    set hi [tcl::mathfunc::max {*}$colch($net)]
+    set tapch ""
+    foreach c $colch($net) { if {$c != int($c)} { set tapch $c } }
     set xs {}
-    foreach c $netch($net) { foreach pv $chpins($c) { if {[lindex $pv 0] eq $net} { lappend xs [lindex $pv 1] } } }
-    set pref [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    foreach c $colch($net) {
+        if {[istwin $net]} {
+            if {[info exists leftx($c,$net)]} { set xs [concat $xs $leftx($c,$net)] }
+        } elseif {[info exists foldx($c,$net)]} { set xs [concat $xs $foldx($c,$net)] }
+    }
+    set pref [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 : 0}]
     set slots {}
-    for {set x [expr {$XL + $RAILW + 0.8}]} {$x < $XR - $RAILW - 0.8} {set x [expr {$x + 0.1}]} {
+    set xmin [expr {$XL + $RAILW + 0.8 + $w / 2}]
+    for {set x [expr {-($w + $CSP) / 2.0}]} {$x > $xmin} {set x [expr {$x - 0.1}]} {
         lappend slots [list [g $x] [expr {abs($x - $pref)}]]
     }
+    if {![istwin $net]} { lappend slots [list 0.000 [expr {abs($pref)}]] }
     set colx ""
-    foreach sl [lsort -real -index 1 $slots] {
-        set x [lindex $sl 0]
-        set ok 1
-        foreach n2 [array names col] {
-            lassign $col($n2) x2 lo2 hi2
-            if {abs($x - $x2) < $CP - 0.001 && $lo <= $hi2 && $lo2 <= $hi} { set ok 0; break }
+    foreach soft {1 0} {
+        foreach sl [lsort -real -index 1 $slots] {
+            set x [lindex $sl 0]
+            if {[colconflict $x $w $lo $hi $net $soft]} { continue }
+            if {$x != 0 && [colconflict [expr {-$x}] $w $lo $hi [twinof $net] $soft]} { continue }
+            set colx $x; break
         }
-        if {$ok} {
-            foreach ob $capobs {
-                lassign $ob c xo n2
-                if {$n2 ne $net && $c >= $lo && $c <= $hi && abs($x - $xo) < 0.7} { set ok 0; break }
-            }
-        }
-        if {$ok} { set colx $x; break }
+        if {$colx ne ""} { break }
     }
     if {$colx eq ""} { error "no free column for $net" }
     set col($net) [list $colx $lo $hi $tapch]
+    lappend physcols [list $colx $w $lo $hi $net]
+    if {$colx != 0} { lappend physcols [list [expr {-$colx}] $w $lo $hi [twinof $net]] }
 }
 
-# Tracks: in each channel, each net spans its pins (and its column); spans are packed on
-# levels left edge first, level 0 nearest the devices.
-array set tracks {}   ;# channel -> {{net level xmin xmax} ...}
+# ------------------------------------------------------------------------------------------
+# Tracks. In each channel, the left half's pieces, each {type net a b}:
+#   L  a twin net's track left of the axis, or a common net's left piece (its columns a
+#      pair): drawn at [a, b] and, as its twin, at [-b, -a];
+#   S  a common net's track across the axis, drawn at [a, -a] (a common net with no column,
+#      its column on the axis, its pins near the axis; and one channel of each common net
+#      with a pair of columns, which joins the pair);
+#   X  a crossing track of a twin pair, drawn as it is: N from its column to its twin's
+#      mirrored column, its twin likewise, between well-net shields;
+#   W  a well-net shield across the axis, tied to the well nets' risers that cross it (or
+#      by Metal1 jumpers to the tap strip).
+# Levels from the devices outwards: the common nets with a pin that faces another net in
+# this channel (their unmatched risers then cross no track; a shield after them if they
+# are aggressors), the shielded nets, a shield, the other nets, the aggressors, then each
+# crossing pair between two shields. Pieces are packed on levels left edge first; a wide
+# net takes two levels. Everything is mirrored, so only the left half is packed.
+# ------------------------------------------------------------------------------------------
+proc ext {n} { return [expr {[iswide $n] ? 0.4 : 0.25}] }
+proc occupied {pc} {
+    lassign $pc type net a b
+    set e [ext $net]
+    switch $type {
+        L { return [list [list [expr {$a - $e}] [expr {$b + $e}]] [list [expr {-$b - $e}] [expr {-$a + $e}]]] }
+        S - W { return [list [list [expr {$a - $e}] [expr {-$a + $e}]]] }
+        X { return [list [list [expr {$a - $e}] [expr {$b + $e}]]] }
+    }
+}
+proc clash {p1 p2} {
+    foreach i1 [occupied $p1] {
+        foreach i2 [occupied $p2] {
+            if {[lindex $i1 1] + 0.3 > [lindex $i2 0] && [lindex $i2 1] + 0.3 > [lindex $i1 0]} { return 1 }
+        }
+    }
+    return 0
+}
+
+array set pieces {}   ;# ch -> {{type net a b} ...}
+array set straddle {}
 for {set ch 0} {$ch < $nch} {incr ch} {
-    set ext {}
-    if {[info exists chpins($ch)]} {
-        foreach pv $chpins($ch) {
-            lassign $pv net x
-            if {[dict exists $ext $net]} {
-                lassign [dict get $ext $net] a b
-                dict set ext $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-            } else { dict set ext $net [list $x $x] }
-        }
-    }
-    set spans {}
-    dict for {net ab} $ext {
-        lassign $ab a b
+    set pieces($ch) {}
+    if {![info exists chnets($ch)]} { continue }
+    foreach net [lsort $chnets($ch)] {
+        set cx ""
         if {[info exists col($net)]} {
-            set cx [lindex $col($net) 0]
-            set a [expr {min($a, $cx)}]; set b [expr {max($b, $cx)}]
+            lassign $col($net) cx lo hi
+            if {$ch < $lo || $ch > $hi} { set cx "" }
         }
-        lappend spans [list $net $a $b]
-    }
-    set ends {}
-    set lev {}
-    foreach sp [lsort -real -index 1 [lsort -index 0 $spans]] {
-        lassign $sp net a b
-        set put -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.8 < $a} { set put $i; break }
+        if {[istwin $net]} {
+            if {![info exists leftx($ch,$net)]} { continue }
+            set xs $leftx($ch,$net)
+            if {$cx ne ""} { lappend xs $cx }
+            set a [tcl::mathfunc::min {*}$xs]; set b [tcl::mathfunc::max {*}$xs]
+            if {$b + [ext $net] > -0.15} { error "twin net $net has a pin too near the axis in channel $ch (a wider gap, |, on the axis)" }
+            lappend pieces($ch) [list L $net $a $b]
+        } else {
+            set xs $foldx($ch,$net)
+            if {$cx ne ""} { lappend xs $cx }
+            set a [tcl::mathfunc::min {*}$xs]; set b [tcl::mathfunc::max {*}$xs]
+            if {$cx eq "" || $cx == 0 || $b + [ext $net] > -0.15 - 0.3} {
+                lappend pieces($ch) [list S $net $a $b]
+                set straddle($net) 1
+            } else {
+                lappend pieces($ch) [list L $net $a $b]
+            }
         }
-        if {$put < 0} { lappend ends $b; set put [expr {[llength $ends] - 1}] } \
-        else { lset ends $put $b }
-        lappend lev [list $net $put $a $b]
     }
-    set tracks($ch) $lev
+}
+# a common net with a pair of columns straddles in at least one channel: the one where its
+# left piece comes nearest the axis (vdd and vss are joined by their tap strips)
+foreach net [lsort [array names col]] {
+    if {[istwin $net] || [info exists straddle($net)] || $net in {vdd vss}} { continue }
+    set best ""; set bb -1e9
+    for {set ch 0} {$ch < $nch} {incr ch} {
+        set i 0
+        foreach pc $pieces($ch) {
+            if {[lindex $pc 1] eq $net && [lindex $pc 3] > $bb} { set best [list $ch $i]; set bb [lindex $pc 3] }
+            incr i
+        }
+    }
+    lassign $best ch i
+    lset pieces($ch) $i 0 S
+}
+
+# levels
+array set tracks {}   ;# ch -> {{type net a b level nlev} ...}
+array set shieldlev {} ;# ch -> levels of its shields
+for {set ch 0} {$ch < $nch} {incr ch} {
+    # groups: 0 common nets with a pin that faces another net here (nearest the devices,
+    # so that their unmatched risers cross no track), 1 shielded, 2 others, 3 aggressors
+    set groups {{} {} {} {}}
+    set aggasym 0
+    foreach pc $pieces($ch) {
+        set net [lindex $pc 1]
+        if {[info exists asymch($ch,$net)]} {
+            set gi 0
+            if {[matches $net $aggressors]} { set aggasym 1 }
+        } else {
+            set gi [expr {[matches $net $shielded] ? 1 : ([matches $net $aggressors] ? 3 : 2)}]
+        }
+        lset groups $gi [concat [lindex $groups $gi] [list $pc]]
+    }
+    set wn [wellnet [lindex [lindex $rowunits [expr {$ch / 2}]] 1]]
+    set placed {}
+    set next 0
+    set seq {}
+    lappend seq [list G [lindex $groups 0]]
+    set hasS [llength [lindex $groups 1]]
+    if {$aggasym && $hasS} { lappend seq [list SH S] }
+    lappend seq [list G [lindex $groups 1]]
+    if {$hasS && [llength [lindex $groups 3]]} { lappend seq [list SH S] }
+    lappend seq [list G [lindex $groups 2]] [list G [lindex $groups 3]]
+    foreach xp $xpairs {
+        lassign $xp n t c
+        if {$c != $ch} { continue }
+        set xn [lindex $col($n) 0]; set xt [lindex $col($t) 0]
+        lappend seq [list SH X $n $t] [list G [list [list X $n $xn [expr {-$xt}]]]] \
+                    [list G [list [list X $t $xt [expr {-$xn}]]]]
+    }
+    foreach s $seq {
+        if {[lindex $s 0] eq "SH"} {
+            # a shield over the extent of the pieces it separates
+            set m 0.5
+            if {[lindex $s 1] eq "S"} {
+                foreach pc [lindex $groups 1] {
+                    foreach i [occupied $pc] { set m [expr {max($m, abs([lindex $i 0]), abs([lindex $i 1]))}] }
+                }
+            }
+            if {[lindex $s 1] eq "X"} {
+                foreach n [lrange $s 2 3] {
+                    lassign $col($n) xn
+                    set xt [lindex $col([twinof $n]) 0]
+                    set m [expr {max($m, abs($xn) + 0.5, abs($xt) + 0.5)}]
+                }
+            }
+            set m [expr {$m + 0.3}]
+            lappend placed [list W $wn [expr {-$m}] [expr {-$m}] $next 1]
+            lappend shieldlev($ch) $next
+            incr next
+            continue
+        }
+        set base $next
+        foreach pc [lsort -real -index 2 [lsort -index 1 [lindex $s 1]]] {
+            set nl [expr {[iswide [lindex $pc 1]] ? 2 : 1}]
+            for {set lv $base} {1} {incr lv} {
+                set ok 1
+                foreach tp $placed {
+                    lassign $tp t2 n2 a2 b2 lv2 nl2
+                    if {$lv2 + $nl2 - 1 < $lv || $lv + $nl - 1 < $lv2} { continue }
+                    if {[clash $pc [lrange $tp 0 3]]} { set ok 0; break }
+                }
+                if {$ok} { break }
+            }
+            lappend placed [concat $pc $lv $nl]
+            set next [expr {max($next, $lv + $nl)}]
+        }
+    }
+    set tracks($ch) $placed
 }
 proc nlevels {ch} {
     set n 0
     if {[info exists ::tracks($ch)]} {
-        foreach t $::tracks($ch) { set n [expr {max($n, [lindex $t 1] + 1)}] }
+        foreach t $::tracks($ch) { set n [expr {max($n, [lindex $t 4] + [lindex $t 5])}] }
     }
     return $n
 }
@@ -511,22 +931,40 @@ foreach r $rowunits {
 }
 set YTOP [expr {$y + $TAPH}]
 
-# y of a net's track in a channel, or of a tap strip (channel index ending in .5)
-proc chy {ch net} {
-    if {$ch != int($ch)} {
-        set ri [expr {int(floor(($ch + 0.5) / 2.0))}]
-        if {$ri < [llength $::rowy]} { return [lindex [lindex $::rowy $ri] 0] }
-        return [lindex [lindex $::rowy end] 4]
-    }
+# y of a level in a channel (a wide track: of its two levels' middle), or of a tap strip
+# (channel index ending in .5)
+proc levy {ch lv {nl 1}} {
     set ri [expr {$ch / 2}]
     lassign [lindex $::rowy $ri] tapb t0 yc t1 tapt
-    foreach t $::tracks($ch) {
-        if {[lindex $t 0] eq $net} {
-            set lv [lindex $t 1]
-            return [expr {$ch % 2 ? $t1 + $lv * $::TP : $t0 - $lv * $::TP}]
+    set l [expr {$lv + ($nl - 1) / 2.0}]
+    return [expr {$ch % 2 ? $t1 + $l * $::TP : $t0 - $l * $::TP}]
+}
+proc stripy {ch} {
+    set ri [expr {int(floor(($ch + 0.5) / 2.0))}]
+    if {$ri < [llength $::rowy]} { return [lindex [lindex $::rowy $ri] 0] }
+    return [lindex [lindex $::rowy end] 4]
+}
+
+# The tracks as drawn: {ch net x0 x1 y w}
+set drawn {}
+for {set ch 0} {$ch < $nch} {incr ch} {
+    foreach t $tracks($ch) {
+        lassign $t type net a b lv nl
+        set y [levy $ch $lv $nl]
+        set w [widthof $net]
+        switch $type {
+            L { lappend drawn [list $ch $net $a $b $y $w] [list $ch [twinof $net] [expr {-$b}] [expr {-$a}] $y $w] }
+            S - W { lappend drawn [list $ch $net $a [expr {-$a}] $y $w] }
+            X { lappend drawn [list $ch $net $a $b $y $w] }
         }
     }
-    error "no track for $net in channel $ch"
+}
+proc trackat {ch net x} {
+    foreach d $::drawn {
+        lassign $d c n x0 x1 y
+        if {$c == $ch && $n eq $net && $x >= $x0 - $::EPS && $x <= $x1 + $::EPS} { return $y }
+    }
+    error "no track of $net over x = [g $x] in channel $ch"
 }
 
 # ------------------------------------------------------------------------------------------
@@ -535,7 +973,7 @@ proc chy {ch net} {
 load $topcell -silent
 select top cell
 
-# units, risers and vias
+# units, risers and their vias; well-net risers that cross a shield get a Via1 on it
 set ri 0
 foreach r $rowunits {
     lassign $r rname well cl
@@ -555,29 +993,40 @@ foreach r $rowunits {
             lassign $pin net side px py kind
             set x [expr {$ox + $px}]
             set y0 [expr {$oy + $py}]
+            set ch [expr {2 * $ri + ($side eq "n")}]
+            set wv [iswide $net]
             if {$net eq $wn} {
                 set ty [expr {$side eq "s" ? $tapb : $tapt}]
                 set onstrip 1
             } else {
-                set ty [chy [expr {2 * $ri + ($side eq "n")}] $net]
+                set ty [trackat $ch $net $x]
                 set onstrip 0
             }
             set ya [expr {min($y0, $ty)}]; set yb [expr {max($y0, $ty)}]
+            set over [expr {$wv && !$onstrip ? 0.375 : 0.15}]
             switch $kind {
                 m1 {
-                    rect metal1 [expr {$x - $RW / 2}] [expr {$ya - ($side eq "s" ? 0.15 : 0)}] \
-                                [expr {$x + $RW / 2}] [expr {$yb + ($side eq "n" ? 0.15 : 0)}]
-                    if {!$onstrip} { via1 $x $ty }
+                    rect metal1 [expr {$x - $RW / 2}] [expr {$ya - ($side eq "s" ? $over : 0)}] \
+                                [expr {$x + $RW / 2}] [expr {$yb + ($side eq "n" ? $over : 0)}]
+                    if {!$onstrip} { via1 $x $ty $wv }
+                    if {$onstrip && [info exists shieldlev($ch)]} {
+                        foreach d $drawn {
+                            lassign $d c n x0 x1 y
+                            if {$c == $ch && $n eq $wn && $x >= $x0 && $x <= $x1} { via1 $x $y }
+                        }
+                    }
                 }
                 m5 {
-                    rect metal5 [expr {$x - 0.3}] [expr {$ya - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
-                    via4 $x $ty; via3 $x $ty; via2 $x $ty
+                    set h [expr {$wv ? 0.4 : 0.3}]
+                    rect metal5 [expr {$x - $h}] [expr {$ya - $h}] [expr {$x + $h}] [expr {$yb + $h}]
+                    via4 $x $ty $wv; via3 $x $ty $wv; via2 $x $ty $wv
                     if {$onstrip} { via1 $x $ty }
                 }
                 m6 {
-                    rect metal6 [expr {$x - 0.82}] [expr {$ya - 0.82}] [expr {$x + 0.82}] [expr {$yb + 0.82}]
-                    via5 $x $ty
-                    via4 $x $ty; via3 $x $ty; via2 $x $ty
+                    set h [expr {$wv ? 1.1 : 0.82}]
+                    rect metal6 [expr {$x - $h}] [expr {$ya - 0.82}] [expr {$x + $h}] [expr {$yb + 0.82}]
+                    via5 $x $ty $wv
+                    via4 $x $ty $wv; via3 $x $ty $wv; via2 $x $ty $wv
                     if {$onstrip} { via1 $x $ty }
                 }
             }
@@ -586,69 +1035,132 @@ foreach r $rowunits {
     incr ri
 }
 
+# The well-net lines in the groups' gaps, tied to the shields they cross
+set ri 0
+foreach r $rowunits {
+    set wn [wellnet [lindex $r 1]]
+    lassign [lindex $rowy $ri] tapb t0 yc t1 tapt
+    foreach x [lindex $r 5] {
+        rect metal1 [expr {$x - $RW / 2}] [expr {$tapb - 0.15}] [expr {$x + $RW / 2}] [expr {$tapt + 0.15}]
+        foreach d $drawn {
+            lassign $d c n x0 x1 y
+            if {($c == 2 * $ri || $c == 2 * $ri + 1) && $n eq $wn && $x >= $x0 && $x <= $x1} { via1 $x $y }
+        }
+    }
+    incr ri
+}
+
 # Metal2 tracks
+foreach d $drawn {
+    lassign $d ch net x0 x1 y w
+    set e [ext $net]
+    rect metal2 [expr {$x0 - $e}] [expr {$y - $w / 2}] [expr {$x1 + $e}] [expr {$y + $w / 2}]
+}
+
+# Shields with no well-net riser across them: Metal1 jumpers to the tap strip at both ends,
+# where no riser of a farther track passes
 for {set ch 0} {$ch < $nch} {incr ch} {
+    if {![info exists shieldlev($ch)]} { continue }
+    set ri [expr {$ch / 2}]
+    set wn [wellnet [lindex [lindex $rowunits $ri] 1]]
+    set side [expr {$ch % 2 ? "n" : "s"}]
+    set sy [expr {$ch % 2 ? [lindex [lindex $rowy $ri] 4] : [lindex [lindex $rowy $ri] 0]}]
     foreach t $tracks($ch) {
-        lassign $t net lv a b
-        set ty [chy $ch $net]
-        rect metal2 [expr {$a - 0.25}] [expr {$ty - $TW / 2}] [expr {$b + 0.25}] [expr {$ty + $TW / 2}]
+        lassign $t type net a b lv
+        if {$type ne "W"} { continue }
+        set y [levy $ch $lv]
+        set tied 0
+        set busy {}
+        foreach p $allpins {
+            lassign $p pri pside px pnet pkind
+            if {$pri != $ri || $pside ne $side} { continue }
+            if {$pnet eq $wn} {
+                if {$pkind eq "m1" && $px >= $a && $px <= -$a} { set tied 1 }
+                continue
+            }
+            # a riser to a track beyond the shield
+            foreach u $tracks($ch) {
+                lassign $u t2 n2 a2 b2 lv2
+                if {$lv2 > $lv && ($n2 eq $pnet || $n2 eq [twinof $pnet])} { lappend busy $px }
+            }
+        }
+        foreach gx [lindex [lindex $rowunits $ri] 5] { if {$gx >= $a && $gx <= -$a} { set tied 1 } }
+        if {$tied} { continue }
+        set xj ""
+        for {set x [expr {$a + 0.2}]} {$x < -0.5} {set x [expr {$x + 0.1}]} {
+            set ok 1
+            foreach bx $busy { if {abs(abs($bx) - abs($x)) < 0.5} { set ok 0; break } }
+            if {$ok} { set xj $x; break }
+        }
+        if {$xj eq ""} { error "no room for the jumpers of the shield in channel $ch" }
+        foreach x [list $xj [expr {-$xj}]] {
+            rect metal1 [expr {$x - $RW / 2}] [expr {min($y, $sy) - 0.15}] [expr {$x + $RW / 2}] [expr {max($y, $sy) + 0.15}]
+            via1 $x $y
+        }
     }
 }
 
-# Metal3 columns, Via2 on each of their tracks (and Via1 + Via2 on a tap strip)
+# Metal3 columns, Via2 on each track of their net that they cross in their channels (and
+# Via1 + Via2 on a tap strip)
 set cols {}
-foreach net [lsort [array names col]] {
-    lassign $col($net) cx lo hi tapch
+foreach pc $physcols {
+    lassign $pc cx w lo hi net
+    set wv [iswide $net]
     set ys {}
-    foreach c $netch($net) {
-        set ty [chy $c $net]
-        lappend ys $ty
-        via2 $cx $ty
+    foreach d $drawn {
+        lassign $d ch n x0 x1 y
+        if {$n eq $net && $ch >= $lo && $ch <= $hi && $cx >= $x0 - $EPS && $cx <= $x1 + $EPS} {
+            lappend ys $y
+            via2 $cx $y $wv
+        }
     }
+    set base $net
+    if {![info exists col($base)]} { set base [twinof $net] }
+    set tapch [lindex $col($base) 3]
     if {$tapch ne ""} {
-        set ty [chy $tapch $net]
+        set ty [stripy $tapch]
         lappend ys $ty
         via1 $cx $ty; via2 $cx $ty
     }
+    if {![llength $ys]} { error "column of $net at x = $cx joins nothing" }
     set ys [lsort -real $ys]
-    set y0 [expr {[lindex $ys 0] - 0.25}]
-    set y1 [expr {[lindex $ys end] + 0.25}]
+    set pad [expr {$wv ? 0.4 : 0.25}]
+    set y0 [expr {[lindex $ys 0] - $pad}]
+    set y1 [expr {[lindex $ys end] + $pad}]
     if {[llength $ys] > 1} {
         set ylab [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
     } else {
-        # a port in one channel: a stub beyond its Via2 carries the label
-        set c [lindex $netch($net) 0]
-        set d [expr {$c % 2 ? 0.8 : -0.8}]
+        # a port in one channel: a stub beyond its Via2, towards the devices, carries the label
+        set c $lo
+        set d [expr {$c % 2 ? -0.8 : 0.8}]
         set y0 [expr {min($y0, [lindex $ys 0] + $d)}]
         set y1 [expr {max($y1, [lindex $ys 0] + $d)}]
         set ylab [expr {[lindex $ys 0] + 0.75 * $d}]
     }
-    rect metal3 [expr {$cx - $TW / 2}] $y0 [expr {$cx + $TW / 2}] $y1
+    rect metal3 [expr {$cx - $w / 2}] $y0 [expr {$cx + $w / 2}] $y1
     lappend cols [list $net $cx $ylab]
 }
 
-# Tap strips, rails and the n-well
+# Tap strips with Metal2 over them (Via1 all along), rails and the n-well
 proc tapstrip {well x0 x1 yc} {
     set dh [expr {$::TAPH / 2.0}]
     if {$well eq "p"} { set d nsd; set c nsc } else { set d psd; set c psc }
     rect $d $x0 [expr {$yc - $dh}] $x1 [expr {$yc + $dh}]
     rect $c [expr {$x0 + 0.1}] [expr {$yc - 0.1}] [expr {$x1 - 0.1}] [expr {$yc + 0.1}]
     rect metal1 [expr {$x0 + 0.05}] [expr {$yc - 0.15}] [expr {$x1 - 0.05}] [expr {$yc + 0.15}]
+    rect metal2 [expr {$x0 + 0.05}] [expr {$yc - $::OVW / 2}] [expr {$x1 - 0.05}] [expr {$yc + $::OVW / 2}]
+    rect via1 [expr {$x0 + 0.3}] [expr {$yc - 0.1}] [expr {$x1 - 0.3}] [expr {$yc + 0.1}]
 }
-set regions {}
-set ri 0
-foreach r $rowunits {
-    set well [lindex $r 1]
-    lassign [lindex $rowy $ri] tapb t0 yc t1 tapt
-    tapstrip $well $XL $XR $tapb
-    tapstrip $well $XL $XR $tapt
-    if {[llength $regions] && [lindex $regions end 0] eq $well} {
-        lset regions end 2 $tapt
-    } else { lappend regions [list $well $tapb $tapt] }
-    incr ri
-}
+set regy {}
 foreach reg $regions {
-    lassign $reg well yb yt
+    lassign $reg well r0 r1
+    set yb [lindex [lindex $rowy $r0] 0]
+    set yt [lindex [lindex $rowy $r1] 4]
+    for {set ri $r0} {$ri <= $r1} {incr ri} {
+        lassign [lindex $rowy $ri] tapb t0 yc t1 tapt
+        tapstrip $well $XL $XR $tapb
+        if {$ri == $r1} { tapstrip $well $XL $XR $tapt }
+    }
     foreach xa [list $XL [expr {$XR - $RAILW}]] {
         set xb [expr {$xa + $RAILW}]
         if {$well eq "p"} { set d nsd; set c nsc } else { set d psd; set c psc }
@@ -659,30 +1171,89 @@ foreach reg $regions {
     if {$well eq "p"} {
         rect nwell [expr {$XL - $NWOV}] [expr {$yb - $TAPH / 2 - $NWOV}] [expr {$XR + $NWOV}] [expr {$yt + $TAPH / 2 + $NWOV}]
     }
-    set regy($well) [list $yb $yt]
+    lappend regy [list $well $r0 $r1 $yb $yt]
 }
 
-# Port labels, on metal in the top cell
+# Supply: the straps (Via2 arrays onto the Metal2 of each tap strip they cross) and the
+# edge bars (Via2 all along the outer tap strip), the ports labelled on the bars' middle
+set ybot [expr {[lindex [lindex $rowy 0] 0] + 0.25 - $STRAPW}]
+set ytop [expr {[lindex [lindex $rowy end] 4] - 0.25 + $STRAPW}]
+set supplylab {}
+foreach reg $regy s $straps {
+    lassign $reg well r0 r1 yb yt
+    lassign $s xs
+    set net [wellnet $well]
+    set y0 $yb; set y1 $yt
+    if {$r0 == 0} {
+        set y0 $ybot
+        rect metal3 $XL $ybot $XR [expr {$ybot + $STRAPW}]
+        rect via2 [expr {$XL + 0.3}] [expr {$yb - 0.15}] [expr {$XR - 0.3}] [expr {$yb + 0.15}]
+        lappend supplylab [list $net [expr {$ybot + $STRAPW / 2}]]
+    }
+    if {$r1 == [llength $rowunits] - 1} {
+        set y1 $ytop
+        rect metal3 $XL [expr {$ytop - $STRAPW}] $XR $ytop
+        rect via2 [expr {$XL + 0.3}] [expr {$yt - 0.15}] [expr {$XR - 0.3}] [expr {$yt + 0.15}]
+        lappend supplylab [list $net [expr {$ytop - $STRAPW / 2}]]
+    }
+    foreach x [list $xs [expr {-$xs}]] {
+        rect metal3 [expr {$x - $STRAPW / 2}] [expr {$y0}] [expr {$x + $STRAPW / 2}] [expr {$y1}]
+        for {set ri $r0} {$ri <= $r1 + 1} {incr ri} {
+            set ty [expr {$ri <= $r1 ? [lindex [lindex $rowy $ri] 0] : $yt}]
+            rect via2 [expr {$x - $STRAPW / 2 + 0.05}] [expr {$ty - 0.15}] [expr {$x + $STRAPW / 2 - 0.05}] [expr {$ty + 0.15}]
+        }
+    }
+}
+
+# Port labels, on metal in the top cell; the resistors' segment nodes named on a track
 foreach p $ports {
     if {$p in {vss vdd}} {
-        set w [expr {$p eq "vdd" ? "p" : "n"}]
-        lassign $regy($w) yb yt
-        set lx [expr {$XL + $RAILW / 2}]; set ly [expr {($yb + $yt) / 2}]
-        rect metal2 [expr {$lx - 0.25}] [expr {$ly - 0.5}] [expr {$lx + 0.25}] [expr {$ly + 0.5}]
-        via1 $lx $ly
-        label_at $p metal2 $lx [expr {$ly + 0.4}]
+        set done 0
+        foreach sl $supplylab {
+            lassign $sl net y
+            if {$net eq $p} { label_at $p metal3 0 $y; set done 1; break }
+        }
+        if {!$done} {
+            foreach s $straps {
+                lassign $s xs lo hi net
+                if {$net eq $p} { label_at $p metal3 $xs [expr {[stripy $lo] + 1.0}]; set done 1 }
+            }
+        }
+        if {!$done} { error "port $p has no strap" }
         continue
     }
-    set done 0
+    set best ""
     foreach c $cols {
         lassign $c net x ylab
-        if {$net eq $p} { label_at $p metal3 $x $ylab; set done 1; break }
+        if {$net eq $p && ($best eq "" || $x < [lindex $best 1])} { set best $c }
     }
-    if {!$done} { error "port $p has no column" }
+    if {$best eq ""} { error "port $p has no column" }
+    label_at $p metal3 [lindex $best 1] [lindex $best 2]
+}
+foreach n $resnodes {
+    foreach d $drawn {
+        lassign $d ch net x0 x1 y
+        if {$net eq $n} { label_at $n metal2 [expr {($x0 + $x1) / 2.0}] $y 0; break }
+    }
 }
 
+# The twin map for benches/symmetry.py: the list's pairs and the resistor nodes' pairs
+file mkdir $outdir
+set f [open $outdir/$topcell.twins w]
+puts $f "# $topcell: mirror twins (P half first), written by layout/giasdc_ota.tcl; every other net is common"
+foreach {a b} $twins { puts $f "$a $b" }
+proc leftmost {n} {
+    set m 1e9
+    foreach p $::allpins { if {[lindex $p 3] eq $n} { set m [expr {min($m, [lindex $p 2])}] } }
+    return $m
+}
+foreach n [lsort $resnodes] {
+    if {[info exists twin($n)] && [leftmost $n] < [leftmost $twin($n)]} { puts $f "$n $twin($n)" }
+}
+close $f
+
 # Summary for the log and docs
-puts "core: [g [expr {$XR - $XL + 2 * $NWOV}]] um x [g [expr {$YTOP + $NWOV}]] um"
+puts "core: [g [expr {$XR - $XL + 2 * $NWOV}]] um x [g [expr {max($ytop, $YTOP + $NWOV) - $ybot}]] um"
 set ri 0
 foreach r $rowunits {
     lassign [lindex $rowy $ri] tapb t0 yc t1 tapt
@@ -690,9 +1261,15 @@ foreach r $rowunits {
           tap strips at y = [g $tapb] and [g $tapt] um, tracks [nlevels [expr {2 * $ri}]] below, [nlevels [expr {2 * $ri + 1}]] above"
     incr ri
 }
+puts "mirror: [llength [array names twin]] twin nets, common nets facing other common nets at [llength $asym] places: [lsort -unique $asym]"
+foreach xp $xpairs { puts "crossing: [lindex $xp 0] and [lindex $xp 1] in channel [lindex $xp 2]" }
+foreach s $straps { puts "straps: [lindex $s 3] at x = +-[g [expr {abs([lindex $s 0])}]] um" }
+set nsh 0
+foreach ch [array names shieldlev] { incr nsh [llength $shieldlev($ch)] }
+puts "shields: $nsh"
+foreach net [lsort [array names col]] { puts "column: $net at x = [g [lindex $col($net) 0]], channels [lindex $col($net) 1] to [lindex $col($net) 2]" }
 
 select top cell
-file mkdir $outdir
 gds write $outdir/$topcell.gds
 puts "wrote $outdir/$topcell.gds"
 
