@@ -12,9 +12,14 @@ identical to its pSD (Rhi.b). This script draws that in the top cell:
     cells whose name has "rhigh" in it (the kit's generator names them so, and
     layout/giasdc_ota.tcl keeps the word). A pSD region that holds both an rhigh and
     another resistor cannot get an nSD identical to it: the script then stops with status 1
-    (draw a wider gap between the two).
+    (draw a wider gap between the two);
+  - names on the resistor bodies: FILE.bodies (the layout script writes it beside the GDS:
+    "name x y" a line, the middle of a segment's body) gives a text on PolyRes (128/0) at
+    each point, which Magic's GDS reader takes as a label of the body (Magic extracts a body
+    as a node of its own, with wiring capacitance); a point on no body stops the script.
 usage: $PYTHON_EXE layout/extblock.py FILE.gds   (rewrites FILE.gds in place)
 """
+import os
 import sys
 
 import klayout.db as db
@@ -68,7 +73,29 @@ def main(path):
                              % loose.bbox().to_dtype(dbu))
             return 1
         top.shapes(ly.layer(7, 0)).insert(nsd)
+    # the resistor bodies' names, on PolyRes at the middles the layout script wrote
+    nbody = 0
+    bodies = os.path.splitext(path)[0] + ".bodies"
+    if os.path.exists(bodies):
+        with open(bodies) as f:
+            for lineno, line in enumerate(f, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    name, x, y = fields[0], float(fields[1]), float(fields[2])
+                except (IndexError, ValueError):
+                    sys.stderr.write("extblock.py: %s:%d can't be read: %s" % (bodies, lineno, line))
+                    return 1
+                pt = db.Point(int(round(x / dbu)), int(round(y / dbu)))
+                if not polyres.merged().interacting(db.Region(db.Box(pt, pt).enlarged(1, 1))).count():
+                    sys.stderr.write("extblock.py: %s:%d: no resistor body at (%g, %g)\n"
+                                     % (bodies, lineno, x, y))
+                    return 1
+                top.shapes(ly.layer(128, 0)).insert(db.Text(name, db.Trans(pt)))
+                nbody += 1
     ly.write(path)
+    print("extblock.py: %d resistor bodies named" % nbody)
     print("extblock.py: %d EXTBlock shapes over %d resistor poly shapes, %d nSD shapes over"
           " %d rhigh bodies in %s" % (ext.count(), res.count(), nsd.count(), rhigh.count(), path))
     return 0

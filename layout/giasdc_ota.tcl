@@ -332,6 +332,7 @@ proc capunit {caps} {
 proc wellnet {well} { return [expr {$well eq "p" ? "vdd" : "vss"}] }
 
 set resnodes {}       ;# the segment nodes of the resistors
+set bodies {}         ;# {name type row x}: the resistor segments' bodies, named on the layout
 set rowunits {}
 foreach r $rows {
     lassign $r rname well pattern
@@ -382,6 +383,7 @@ foreach r $rows {
                         if {$n ni [list $a $b] && $n ni $resnodes} { lappend resnodes $n }
                     }
                     set u [resunit $type $w $l $na $nb [expr {$k % 2}]]
+                    lappend u [list ${dn}_b$k [expr {$type eq "rppd" ? "pres" : "xres"}]]
                     set kind res
                 }
                 cmim {
@@ -422,6 +424,7 @@ foreach r $rows {
         }
         lset u 2 $pins
         lappend cl [list $ox $u]
+        if {$kind eq "res"} { lappend bodies [concat [lindex $u 3] [llength $rowunits] $ox] }
     }
     set gl {}
     foreach gx $gaps { lappend gl [expr {$gx + $shift}] }
@@ -1230,6 +1233,17 @@ foreach p $ports {
     if {$best eq ""} { error "port $p has no column" }
     label_at $p metal3 [lindex $best 1] [lindex $best 2]
 }
+# Magic extracts each resistor segment's body as a node of its own (wiring capacitance
+# only). Its name and middle go to build/layout/giasdc_ota.bodies, and layout/extblock.py
+# labels it there on PolyRes (Magic writes no label on a resistor body), so that
+# benches/symmetry.py can pair it with its mirror image.
+file mkdir $outdir
+set f [open $outdir/$topcell.bodies w]
+foreach b $bodies {
+    lassign $b name type ri x
+    puts $f "$name [g $x] [g [lindex [lindex $rowy $ri] 2]]"
+}
+close $f
 foreach n $resnodes {
     foreach d $drawn {
         lassign $d ch net x0 x1 y
@@ -1249,6 +1263,14 @@ proc leftmost {n} {
 }
 foreach n [lsort $resnodes] {
     if {[info exists twin($n)] && [leftmost $n] < [leftmost $twin($n)]} { puts $f "$n $twin($n)" }
+}
+foreach b $bodies {
+    lassign $b name type ri x
+    if {$x >= 0} { continue }
+    foreach b2 $bodies {
+        lassign $b2 n2 t2 r2 x2
+        if {$r2 == $ri && abs($x2 + $x) < 0.01} { puts $f "$name $n2"; break }
+    }
 }
 close $f
 
