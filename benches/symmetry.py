@@ -45,9 +45,9 @@ def parse_value(text):
 
 
 def base_net(name):
-    """The net of a piece: NET__3 (an extraction with resistance) is NET; names are
+    """The net of a piece: NET__3, NET__label15xt60 (an extraction with resistance) is NET; names are
     compared in lower case, as SPICE does."""
-    return re.sub(r"__\d+$", "", name.lower())
+    return re.sub(r"__.*$", "", name.lower())
 
 
 def read_lines(path):

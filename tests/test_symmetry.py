@@ -79,8 +79,8 @@ def test_missing_twin_counts_full(tmp_path):
 
 
 def test_pieces_of_a_net_add_up(tmp_path):
-    # with resistance, vop's pieces vop__1, vop__2 count as vop: 0.6 + 0.4 = 1.0 fF
-    split = NETLIST.replace("C3 vop dd 1.0e-15", "C3 vop__1 dd 0.6e-15\nC3b vop__2 dd 0.4e-15")
+    # with resistance, vop's pieces vop__1, vop__label3xt2 count as vop: 0.6 + 0.4 = 1.0 fF
+    split = NETLIST.replace("C3 vop dd 1.0e-15", "C3 vop__1 dd 0.6e-15\nC3b vop__label3xt2 dd 0.4e-15")
     r, figs = run(tmp_path, netlist=split)
     assert r.returncode == 0
     assert figs["mirror_cap_err_pct"] == pytest.approx(20.0, abs=0.01)
