@@ -16,10 +16,10 @@
 #     twin (list twins below; every other net is common to both halves). A twin net's tracks
 #     and Metal3 columns lie in its half, and its image in the other half is its twin's; a
 #     twin pair whose devices sit in both halves is joined across the axis once, by two
-#     crossing tracks between well-net shields. A common net's tracks straddle the axis or
+#     crossing tracks between a well-net shield and the tap strip. A common net's tracks straddle the axis or
 #     come in mirrored pairs, its columns on the axis or in mirrored pairs;
-#   - supply: Metal2 over every tap strip (Via1 every micron), two Metal3 straps (2 um) for
-#     each supply across its rows with Via1/Via2 arrays at each of its tap strips, and a 2 um
+#   - supply: Metal2 over every tap strip (Via1 all along), two Metal3 straps (2 um) for
+#     each supply across its rows with a Via2 array at each of its tap strips, and a 2 um
 #     Metal3 bar along the bottom (vss) and the top (vdd) edge, where the ports are labelled.
 # To change the circuit, edit the tables below (devices, rows, and the lists of section 3)
 # and rerun make layout. The script stops (status 1) when the rows are not mirror images.
@@ -746,13 +746,13 @@ foreach o [lsort -decreasing -integer -index 2 [lsort -decreasing -real -index 1
 #      its column on the axis, its pins near the axis; and one channel of each common net
 #      with a pair of columns, which joins the pair);
 #   X  a crossing track of a twin pair, drawn as it is: N from its column to its twin's
-#      mirrored column, its twin likewise, between well-net shields;
-#   W  a well-net shield across the axis, tied to the well nets' risers that cross it (or
-#      by Metal1 jumpers to the tap strip).
+#      mirrored column, its twin likewise, between a well-net shield and the tap strip;
+#   W  a well-net shield across the axis, tied to the well net's risers and gap lines that
+#      cross it (or by Metal1 jumpers to the tap strip).
 # Levels from the devices outwards: the common nets with a pin that faces another net in
 # this channel (their unmatched risers then cross no track; a shield after them if they
 # are aggressors), the shielded nets, a shield, the other nets, the aggressors, then each
-# crossing pair between two shields. Pieces are packed on levels left edge first; a wide
+# crossing pair behind a shield (the tap strip's Metal2 on its other side). Pieces are packed on levels left edge first; a wide
 # net takes two levels. Everything is mirrored, so only the left half is packed.
 # ------------------------------------------------------------------------------------------
 proc ext {n} { return [expr {[iswide $n] ? 0.4 : 0.25}] }
