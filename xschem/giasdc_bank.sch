@@ -7,7 +7,8 @@ E {}
 T {giasdc_bank: switched capacitor bank of the MFB stage (en = 1: bank in)} -560 -900 0 0 0.4 0.4 {}
 T {Per side: C1b from x to vss through an NMOS at vss; C2b from the opposite output to the virtual ground vg
 through a long-L NMOS (gate at vdd when on: vg sits at vdd/2 and a transmission gate would not turn on at ss 1.08 V 0 C),
-and a long-L NMOS that ties the floating plate to vocm when the bank is off.  CMOS gate drivers: no static current.
+and a long-L NMOS that ties the floating plate to vss when the bank is off (not to vocm, which takes gates only:
+the off plates carried the output CM into the CMFB's reference and cost the CM loop up to 40 deg, design-notes.md note 23).  CMOS gate drivers: no static current.
 Parameters: c1w c1l c1m (C1b) and c2w c2l c2m (C2b).  Mode bank: C1b = C1, C2b = C2; cal bank: +40 % of C1 and C2.} -560 -860 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -520 -720 0 0 {name=p1 lab=xp}
 C {devices/iopin.sym} -520 -690 0 0 {name=p2 lab=xn}
@@ -15,7 +16,6 @@ C {devices/iopin.sym} -520 -660 0 0 {name=p3 lab=vgp}
 C {devices/iopin.sym} -520 -630 0 0 {name=p4 lab=vgn}
 C {devices/iopin.sym} -520 -600 0 0 {name=p5 lab=outp}
 C {devices/iopin.sym} -520 -570 0 0 {name=p6 lab=outn}
-C {devices/iopin.sym} -520 -540 0 0 {name=p7 lab=vocm}
 C {devices/ipin.sym} -520 -510 0 0 {name=p8 lab=en}
 C {devices/iopin.sym} -520 -480 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -520 -450 0 0 {name=p10 lab=vss}
@@ -56,15 +56,15 @@ T {M2p: 8/1 um on the vg side, gate at vdd when on.
 L = 1 um lowers Vth: Ron about 1.6 kohm at
 ss 1.08 V 0 C with vg = vdd/2 (L = 0.13 um: off).} 460 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -340 0 0 {name=M3p w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 -370 820 -390 {lab=vocm}
-C {devices/lab_pin.sym} 820 -390 2 0 {name=l13 sig_type=std_logic lab=vocm}
+N 820 -370 820 -390 {lab=vss}
+C {devices/lab_pin.sym} 820 -390 2 0 {name=l13 sig_type=std_logic lab=vss}
 N 820 -310 820 -290 {lab=fp}
 C {devices/lab_pin.sym} 820 -290 2 0 {name=l14 sig_type=std_logic lab=fp}
 N 780 -340 760 -340 {lab=enb}
 C {devices/lab_pin.sym} 760 -340 0 0 {name=l15 sig_type=std_logic lab=enb}
 N 820 -340 860 -340 {lab=vss}
 C {devices/lab_pin.sym} 860 -340 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {M3p: 1/1 um, ties fp to vocm
+T {M3p: 1/1 um, ties fp to vss
 when the bank is off (only holds DC).} 880 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -240 -40 0 0 {name=C1bn model=cap_cmim w='c1w' l='c1l' m='c1m' spiceprefix=X}
 N -240 -70 -240 -90 {lab=xn}
@@ -103,15 +103,15 @@ T {M2n: 8/1 um on the vg side, gate at vdd when on.
 L = 1 um lowers Vth: Ron about 1.6 kohm at
 ss 1.08 V 0 C with vg = vdd/2 (L = 0.13 um: off).} 460 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M3n w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 70 820 50 {lab=vocm}
-C {devices/lab_pin.sym} 820 50 2 0 {name=l29 sig_type=std_logic lab=vocm}
+N 820 70 820 50 {lab=vss}
+C {devices/lab_pin.sym} 820 50 2 0 {name=l29 sig_type=std_logic lab=vss}
 N 820 130 820 150 {lab=fn}
 C {devices/lab_pin.sym} 820 150 2 0 {name=l30 sig_type=std_logic lab=fn}
 N 780 100 760 100 {lab=enb}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l31 sig_type=std_logic lab=enb}
 N 820 100 860 100 {lab=vss}
 C {devices/lab_pin.sym} 860 100 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {M3n: 1/1 um, ties fn to vocm
+T {M3n: 1/1 um, ties fn to vss
 when the bank is off (only holds DC).} 880 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 480 0 0 {name=MP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -220 450 -220 430 {lab=vdd}

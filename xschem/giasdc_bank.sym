@@ -23,7 +23,7 @@ T {vgp} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vgn dir=inout sim_pinnumber=4}
 L 4 -100 60 -80 60 {}
 T {vgn} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in sim_pinnumber=8}
+B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in sim_pinnumber=7}
 L 4 -100 80 -80 80 {}
 T {en} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=outp dir=inout sim_pinnumber=5}
@@ -32,13 +32,10 @@ T {outp} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=outn dir=inout sim_pinnumber=6}
 L 4 100 20 80 20 {}
 T {outn} 75 14 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=vocm dir=inout sim_pinnumber=7}
-L 4 100 40 80 40 {}
-T {vocm} 75 34 0 1 0.2 0.2 {}
-B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout sim_pinnumber=9}
+B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout sim_pinnumber=8}
 L 4 100 60 80 60 {}
 T {vdd} 75 54 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout sim_pinnumber=10}
+B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout sim_pinnumber=9}
 L 4 100 80 80 80 {}
 T {vss} 75 74 0 1 0.2 0.2 {}
 T {@symname} -60 105 0 0 0.25 0.25 {}

@@ -77,10 +77,10 @@ vcal cal 0 0
 xota ogp ogn outp outn vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
 xbias iref ibn ibp vdd vss giasdc_bias
 xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
-xmode xp xn vgp vgn outp outn vocm bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
-xcal xp xn vgp vgn outp outn vocm cal vdd vss giasdc_bank c1w=23.2u c1l=23.2u c1m=1 c2w=6.75u c2l=6.75u c2m=1
+xmode xp xn vgp vgn outp outn bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
+xcal xp xn vgp vgn outp outn cal vdd vss giasdc_bank c1w=23.2u c1l=23.2u c1m=1 c2w=6.75u c2l=6.75u c2m=1
 xand10 cal10 bw10 cal vdd vss sg13g2_and2_1
-xcal10 xp xn vgp vgn outp outn vocm cal10 vdd vss giasdc_bank c1w=47.7u c1l=47.7u c1m=1 c2w=2u c2l=2u c2m=1
+xcal10 xp xn vgp vgn outp outn cal10 vdd vss giasdc_bank c1w=47.7u c1l=47.7u c1m=1 c2w=2u c2l=2u c2m=1
 xwop outp vss cparasitic c=30f
 xwon outn vss cparasitic c=30f
 xwxp xp vss cparasitic c=15f
