@@ -26,8 +26,8 @@ cvo vocm 0 10p
 iiref vdd iref {iref}
 rref vdd iref 20meg
 cref vdd iref 0.5p
-xbias iref ibn vdd vss giasdc_bias
-xota von vop vop von vocm cmfb cmfb ibn vdd vss giasdc_ota
+xbias iref ibn ibp vdd vss giasdc_bias
+xota von vop vop von vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
 
 .option method=gear reltol=1e-4
 .control
