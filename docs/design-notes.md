@@ -430,7 +430,7 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
 - ngspice trap met in benches/curves.sp (no failure of the design): `set mode = 20m` stores
   0.02, so the bench names its files and figures bw20 and bw10.
 
-## 22. The core again: a CM loop with no positive loop beside it; first candidate, not adopted
+## 22. The core again: a CM loop with no positive loop beside it; first candidate
 
 The design review of the drawn core (findings R3-1 and R3-2) asks for a core whose CM
 probe reads the CMFB loop alone (DR-3 as worded), pm_cm of at least 55 deg with a positive
@@ -480,8 +480,64 @@ a record, not the product: xschem/giasdc_ota.sch is unchanged).
   A down to 27 dB in the 10 MHz mode until the feed-forward's ratio was centred (the slow
   path had run out of range: M26 at 0.45 uA); the vcm1 caps 6.25 times larger gave 4 deg, and
   without them the 10 MHz mode fell to -6 deg; the feed-forward behind a low-pass 25 to 33 deg.
-- Next: trace the CM path's phase at full current (the Miller capacitors carry the output
-  CM into o1, where the CM-diode and the feed-forward answer it with different delays),
-  for example with the Miller network's CM part split off, then the corners, the bias
-  (R3-3) and the layout. Until then the stage keeps the core of notes 11 to 21 and the
-  rows of R3-1 and R3-2 stand in signoff/pending.
+- The cause of the phase was found next (note 23): not in the OTA but in the banks. The
+  candidate, grown into the adopted core, is note 24.
+
+## 23. The banks' off plates carried the output CM into the CMFB's reference
+
+- Seen (stab bench, schematic, candidate of note 22, tt 0 C): pm_cm 32.5 deg with cal 0 in
+  the 20 MHz mode, 46.8 with cal 1, 77.8 and 84.5 deg in the 10 MHz mode; the CMFB loop
+  alone (the OTA's gates held) turned its phase from -91 deg at 3 MHz to -243 deg at
+  20 MHz in the 20 MHz mode only. The margin fell with the area of the C2 plates of the
+  banks that are off: 164, 118, 50 and 4 um2 in those four states.
+- Cause: a bank that is off ties its C2 plate to vocm through M3 (DR-5's fix). The output
+  CM then reaches vocm, the CMFB's reference, through the off C2 plates (about 0.25 pF a
+  side), and the CMFB sees part of its own output on its reference: a second path around
+  the error amplifier. vocm is the ADC's, taken through 1 kohm and 10 pF in the benches,
+  and is to drive gates only (the plan's port list).
+- Fix: the off plate is tied to vss (giasdc_bank, M3p and M3n; the bank loses its vocm
+  port). On the same run with only that change (a copy of the stab deck, bank nets edited):
+  pm_cm 73.8 deg with cal 0 and 74.2 deg with cal 1 (20 MHz mode), 83.7 and 84.5 deg (10 MHz
+  mode); tying the plates to the stiff bench vcm in place of vss gave the same, which
+  shows the reference path as the cause. The plate at vss leaves M2 off with its source
+  0 V and its drain at the virtual ground: its leakage (nA at ff 85 C) flows through R3,
+  a fraction of a mV of CM, alike on both sides.
+
+## 24. The redesigned core with the banks mended: most rows met on the schematic, the CM swing at the signal frequency not
+
+The candidate of note 22 was grown, with the banks of note 23, into a full core
+(docs/records/ota_candidate.spice holds it as a record; the product still has the core of
+notes 11 to 21). Figures: `signoff sim signoff/giasdc.toml BENCH --schematic` on copies of
+the tree with the candidate's netlists in build/netlist/ (schematic, estimated wire loads),
+and the OTA alone in a plain deck with the ota bench's load and DC loop.
+
+- Changes from note 22: bias current into ibn 16 uA (giasdc_bias mirrors iref twice) with
+  the ibn mirrors' gates behind 400 kohm (rhigh) and 2.6 pF (about 100 kHz with the gates,
+  R3-3; no AC run into the node was made); MBP and the ibp port removed; loads 56/0.7 um
+  (the loads made about a quarter of the OTA's output noise, mostly 1/f at 0.35 um: noise
+  at tt 111.1 uVrms with 28/0.35 um loads against 109.5 with 56/0.7); M6 168/0.35 um and
+  the replica M5 50.4/0.35 um; sinks 200/2 um (vdss 0.213 V at ss 85 C with 100/2 um, at an
+  output trough of 0.234 V: HD3 -46.1 dBc there); M8 65/2 um (13 of M7's 40 fingers, so
+  that the slow CMFB path keeps 5 to 15 uA of range at every corner in both modes: with 12
+  fingers M26 ran to 0 uA in the 10 MHz mode at ff); CMFB actuator ratio 6; the
+  feed-forward's low-pass taken out.
+- Met on the schematic: A0 (ota bench) 62.3 dB at tt, 62.3 at ss 0 C, 62.7 at ff 85 C
+  (60.4 at ss 85 C, not a row point); stab at tt, ss, ff, 0 and 85 C, both modes:
+  dr3_probe_err_db -0.48 to +0.55 dB (row +-3 dB), lg_cmfb_db 40.4 to 44.8 dB, the return
+  ratio's phase at 1 kHz within 1.8 deg of 0, pm_dm 62.4 deg at worst, pm_cm 52.3 deg at
+  worst (ff 85 C; row pm_cm_50 met, the 55 deg asked not); power 1.013 mW at tt; ac rows
+  (earlier step with 100/2 um sinks): gain_2m 15.41 to 16.09 dB, fc_20m 17.55 to 23.62 MHz,
+  fc_hp 438.9 to 612.2 kHz, dr1, dr5 and mode10_ratio met; noise 92.6 to 125.4 uVrms,
+  109.5 at tt (stretch row 117: met with 6 % left); offset, cm_rest and cm_relax on 30
+  dies (earlier step): -2.71 to 2.40 mV, -12.1 to 0.9 mV, under 0.2 uV.
+- Not met, and why it is not adopted: with the CM loop's crossing at 5 to 10 MHz (25 to
+  47 MHz in the present core) the single-ended drive swings the output CM at the signal
+  frequency. The sfdr bench's operating-state check (40 mV) stopped the run at tt 0 C with
+  the output CM at -43 to +38 mV at 5.94 MHz; with the actuator ratio at 3 (crossing 3 to
+  5 MHz, pm_cm at least 59.9 deg) the power bench's check at 2 MHz read -66 to +73 mV.
+  Attempts toward pm_cm 55 with a CM loop fast enough: 1, ratio 3: pm_cm 59.9 deg, CM
+  swing 73 mV at 2 MHz; 2, ratio 6: pm_cm 52.3 deg, CM swing 43 mV at 6 MHz; (before note
+  23, a ratio of 6 with degeneration 30 kohm gave 16 deg: that was the banks).
+- Next: a CM loop whose crossing lies near 30 MHz again with 55 deg (the feed-forward's node
+  nbf carries about 8 pF of M7's gates: its pole near 16 MHz lets about a third of the input
+  CM through at 6 MHz), and the SFDR at ss 85 C with the wider sinks (not run to the end).
