@@ -102,7 +102,7 @@ that list.
 Device footprints from the leaves' netlists (the kit's PCell outlines, no routing; design-
 notes.md, note 14): 0.110 mm2 in all before the 10 MHz mode's cal step, which adds about
 0.005 mm2 (note 20), of which 0.108 mm2 is MIM and 0.093 mm2 the two
-70 pF coupling capacitors. The drawn core giasdc_ota is 79.9 x 159.1 um (0.0127 mm2)
+70 pF coupling capacitors. The drawn core giasdc_ota is 81.0 x 176.0 um (0.0143 mm2, with the supply straps and the mirrored routing of docs/layout.md)
 with its routing; the MFB, banks and bias are not drawn yet. Scaling the MFB's resistors
 up and its capacitors down by 1.2 would save about 17 % of its MIM for 7.6 % more noise
 at tt (100.8 uVrms, noise bench, schematic); the stage keeps its MFB, where the noise

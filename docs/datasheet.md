@@ -87,8 +87,9 @@ stage takes to settle after a change of mode is not measured yet.
 
 ## Area
 
-- Drawn core giasdc_ota (the OTA with its CMFB): 79.9 x 159.1 um = 0.0127 mm2 with its
-  routing (docs/layout.md, from build/layout/giasdc_ota.gds). Its slow CMFB path's 3.75 pF
+- Drawn core giasdc_ota (the OTA with its CMFB): 81.0 x 176.0 um = 0.0143 mm2 with its
+  routing, supply straps and mirrored wiring (docs/layout.md, from build/layout/giasdc_ota.gds;
+  79.9 x 159.1 um before the mirrored routing, the drawing that the shares below were read from). Its slow CMFB path's 3.75 pF
   capacitor fills 20.6 %, transistors 9.0 %, the routing channels, taps and spacing about
   54 %.
 - Devices of the whole stage (footprints of the kit's PCell outlines from the leaves'

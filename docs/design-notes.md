@@ -264,8 +264,8 @@ CMFB opened by an L/C break at cmfb_i and the OTA gates driven in CM through an 
   with its Metal5 enclosure, rppd and rhigh with their contact heads, MOS with their
   diffusion; no routing or spacing; schematic): giasdc_mfb 0.0999 mm2 (MIM 0.0996, of it
   the two Cc 0.093), mode bank 0.0032, cal bank 0.0014, giasdc_ota 0.0055, giasdc_bias
-  under 0.0001; in all 0.110 mm2, 0.108 of it MIM. The drawn core giasdc_ota is 79.9 x
-  159.1 um = 0.0127 mm2 with its routing (docs/layout.md). The plan budgeted about
+  under 0.0001; in all 0.110 mm2, 0.108 of it MIM. The drawn core giasdc_ota was then 79.9 x
+  159.1 um = 0.0127 mm2 with its routing (81.0 x 176.0 um since the mirrored routing of docs/layout.md). The plan budgeted about
   0.07 mm2 of MIM; the published 40 nm stage is 0.014 mm2 (its Cc is 24 pF of MOM, against
   70 pF of MIM here, sized from R1 for the 0.5 MHz high-pass with both inputs coupled,
   note 5).
