@@ -541,3 +541,19 @@ and the OTA alone in a plain deck with the ota bench's load and DC loop.
 - Next: a CM loop whose crossing lies near 30 MHz again with 55 deg (the feed-forward's node
   nbf carries about 8 pF of M7's gates: its pole near 16 MHz lets about a third of the input
   CM through at 6 MHz), and the SFDR at ss 85 C with the wider sinks (not run to the end).
+
+## 25. The whole run of commit 20fb65a: a fault that no longer drew, a bench past its time-out
+
+- Failure 1: the planted fault circuit_pair_m1_narrow (M1 at a quarter of its width) did not
+  build: layout/giasdc_ota.tcl stopped with "pin of vip at x = -7.810 has no pin facing it".
+  Cause: the fault drew M1 as four units of one finger (3.75 um) against M2's units of four
+  fingers, and the mirrored routing (docs/layout.md) checks that every pin faces its twin's
+  across the axis; a build that fails is no catch. Fix: the slip keeps M1's sixteen fingers
+  and places and narrows each to 0.94 um (w = 15.04 um in the schematic alike). On a copy
+  with the patch: LVS matches, and the offset row catches it (signoff sim, offset bench, tt,
+  30 samples, extracted core: band -112.3 to -100.8 mV against +-40 mV).
+- Failure 2: the func bench did not finish within the default 30 minutes at tt in that run,
+  which shared the 8 cores with other simulations for its whole length (67.7 minutes in
+  all, 417 CPU-minutes). Cause: func takes about 20 minutes a corner with the configuration
+  register's gates (note 19) on an unloaded machine. Fix: the bench's own time-out
+  (`minutes = 30` in signoff/giasdc.toml); its figures are unchanged.
