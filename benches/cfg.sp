@@ -46,7 +46,7 @@
 * Before the post script reads the run, the deck checks over 1 to 1.5 us, the half
 * microsecond before the fit's samples (lib/opstate.ctl, with the ADC's clock), that the
 * stage is in its operating state in the loaded mode: the output CM within 40 mV of vocm
-* (read 8 to 25 ns into each 25 ns period) and the input pair's tail above 50 mV at every
+* (read 8 to 25 ns into each 25 ns period) and the input pair's tail 50 mV over its vdss at every
 * time point; otherwise "ERROR: ... not in its operating state ...", no data, exit status 1.
 * A corner not found, a track switch not at its boot level in the rule's circuit, a run
 * temperature not taken or the pins not read also end the run with "ERROR: ..." and exit

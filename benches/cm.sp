@@ -10,6 +10,10 @@
 *               oscillates at rest, shows here)
 *   tail_min_mv the least voltage of the input pair's tail node over the window, mV
 *               (for information: the pair is on)
+*   tail_sat_mv that least voltage less the tail device's vdss (lib/opstate.ctl's replica),
+*               mV, the less of the two modes: the tail in saturation at rest (design
+*               review R3-1; for information, no row: every bench's operating-state check
+*               asks 50 mV of it)
 * No start-up margin is printed: the OTA has no start-up path that switches (its start-up
 * is a permanent sink of about 1 uA on each first-stage output, design-notes.md note 11),
 * so there is no threshold that the CM at rest could reach.
@@ -67,7 +71,16 @@ foreach mode 20 10
   echo "cm_pp_mv = $ops_cm_pp_mv"
   let tmin = 1e3 * $ops_tail_min_v
   echo "tail_min_mv = $&tmin"
+  if $mode = 20
+    set tsat_w = "$ops_tail_sat_mv"
+  else
+    let tsat = $ops_tail_sat_mv
+    if tsat < $tsat_w
+      set tsat_w = "$ops_tail_sat_mv"
+    end
+  end
 end
+echo "tail_sat_mv = $tsat_w"
 quit 0
 .endc
 .end

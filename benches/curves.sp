@@ -47,7 +47,7 @@
 *
 * Operating state, before each pass's analyses (lib/opstate.ctl, as in ac and noise): a
 * 1.5 us transient from the pass's operating point, over whose last 0.5 us the output CM
-* must stay within 40 mV of vocm and the input pair's tail above 50 mV; then the pass's
+* must stay within 40 mV of vocm and the input pair's tail 50 mV over its vdss; then the pass's
 * op, from which its .ac and .noise start, must equal the transient's first point within
 * 1 mV. A pass not in its state, a failed analysis, a corner not found, a run
 * temperature not taken or a track switch not at its boot level prints "ERROR: ...",

@@ -28,8 +28,8 @@
 * Before the post script reads the run, the deck checks over 1.5 to 2.5 us, the half
 * microsecond before the fit's samples (lib/opstate.ctl, with the ADC's clock), that the
 * stage is in its operating state: the output CM within 40 mV of vocm (read 8 to 25 ns into
-* each 25 ns period, clear of the sampling switches' kicks) and the input pair's tail above
-* 50 mV at every time point; otherwise it prints "ERROR: ... not in its operating
+* each 25 ns period, clear of the sampling switches' kicks) and the input pair's tail 50 mV
+* over its vdss at every time point; otherwise it prints "ERROR: ... not in its operating
 * state ...", writes no data and ngspice exits with status 1. A corner not found, a track
 * switch not at its boot level in the rule's circuit, a run temperature not taken or a
 * failed measure also end the run with "ERROR: ..." and exit status 1.

@@ -26,7 +26,7 @@
 *
 * Operating state, before each pass's analysis (lib/opstate.ctl): a 1.5 us transient
 * from the pass's operating point, over whose last 0.5 us the output CM must stay within
-* 40 mV of vocm and the input pair's tail above 50 mV at every time point; then the
+* 40 mV of vocm and the input pair's tail 50 mV over its vdss at every time point; then the
 * pass's op, from which its .ac or .noise starts as before, must equal the transient's
 * first point within 1 mV (outp, outn, tail). Otherwise "ERROR: ... not in its operating
 * state ..." (or "... not the operating state ...") and exit status 1.

@@ -15,7 +15,7 @@
 * would show a run that had not settled (at tt it was under 0.01 uV in each of 30 samples).
 * Before it measures, each run checks over 1.0 to 1.8 us (lib/opstate.ctl) that the stage
 * is in its operating state: output CM within 40 mV of vocm and the input pair's tail
-* above 50 mV at every time point; otherwise it prints "ERROR: ... not in its operating
+* 50 mV over its vdss at every time point; otherwise it prints "ERROR: ... not in its operating
 * state ..." and ngspice exits with status 1, as it does on a failed measure.
 * The bench models are those of lib/stage.spice, written out here because inn's source
 * must move: vinn replaces stage.spice's tie of rsn to vcm (500 ohm and 1 pF as there).

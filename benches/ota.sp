@@ -12,8 +12,8 @@
 * that of a unity-gain follower with the inputs at the output common mode; for AC the
 * inputs are driven through 1 F by +-0.5 V, so vip - vin = 1 V and the 1 GH chokes leave
 * the loop open from well below 1 kHz on (6 Tohm at 1 kHz against the gate's few pF).
-* Bias, as giasdc_bias and the stage give it, from non-ideal sources: ibn fed with 8 uA
-* with 20 Mohm beside it, ibp sunk likewise; vocm from vdd/2 through 1 kohm with 10 pF;
+* Bias, as giasdc_bias gives it in the 20 MHz mode, from a non-ideal source: ibn fed with
+* 16 uA with 20 Mohm beside it; vocm from vdd/2 through 1 kohm with 10 pF;
 * cmfb_o tied to cmfb_i (the CMFB closed, as in the stage); each output loaded with 1 pF of
 * cap_cmim (25.5 x 25.5 um) to vss.
 * A failed analysis or a measure that does not find its point prints "ERROR: ..." and
@@ -24,11 +24,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 .csparam vdd_v={vdd}
 
-* bias currents: 8 uA into ibn, 8 uA out of ibp, each with 20 Mohm beside it
-iibn vdd ibn 8u
+* bias current: 16 uA into ibn (giasdc_bias's two units of iref), 20 Mohm beside it
+iibn vdd ibn 16u
 ribn vdd ibn 20meg
-iibp ibp vss 8u
-ribp ibp vss 20meg
 
 * output common-mode reference
 vcm vcm 0 {vdd/2}
@@ -43,7 +41,7 @@ vacn acn 0 dc 0 ac 0.5 180
 cinp acp vip 1
 cinn acn vin 1
 
-xdut vip vin vop von vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
+xdut vip vin vop von vocm cmfb cmfb ibn vdd vss giasdc_ota
 
 * 1 pF loads, cap_cmim
 xclp vop vss cap_cmim w=25.5u l=25.5u m=1

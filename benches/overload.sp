@@ -13,7 +13,7 @@
 * Before it measures, the deck checks over the rest at the start (0 to 0.5 us) that the
 * stage is in its operating state (lib/opstate.ctl, with the ADC's clock): the output CM
 * within 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the sampling
-* switches' kicks) and the input pair's tail above 50 mV at every time point; otherwise
+* switches' kicks) and the input pair's tail 50 mV over its vdss at every time point; otherwise
 * "ERROR: ... not in its operating state ...", no data for the post script, exit status 1.
 * The rest is there for that check: in the overload itself the output CM swings by up to
 * 41 mV (-36 to +41 mV at tt, 27 C). 0.5 us is a whole number of input periods and of

@@ -14,7 +14,7 @@
 * with exit status 1. Before it measures, the deck checks over 0.5 to 1 us
 * (lib/opstate.ctl, with the ADC's clock) that the stage is in its operating state: the
 * output CM within 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the
-* sampling switches' kicks) and the input pair's tail above 50 mV at every time point;
+* sampling switches' kicks) and the input pair's tail 50 mV over its vdss at every time point;
 * otherwise it prints "ERROR: ... not in its operating state ..." and exits with status 1.
 .include ../spice/giasdc.spice
 .include lib/adcfe.spice

@@ -9,6 +9,9 @@
 *   cal_bit          the calibration bit by the rule of the architecture (section 4)
 *   tail_vds_min_mv  least drain-source voltage of the input pair's tail device
 *                    (giasdc_ota XMT, drain node tail, source at vss) from 3 us to the end
+*   tail_sat_mv      that least voltage less MT's saturation voltage vdss (the replica of
+*                    lib/stage.spice, read at the run's last point): the tail in
+*                    saturation at the signal's trough (design review R3-1)
 * Calibration rule: at 27 C (the run's own temperature is read back first from a B source
 * V=temper and restored after), two .ac runs in the 20 MHz mode with cal = 0 and cal = 1,
 * the ADC front ends held in track as in the ac bench; the bit whose -3 dB corner (from the
@@ -18,7 +21,7 @@
 * a stage not in its operating state: before it measures, the deck checks over 2 to 3 us
 * of the transient (lib/opstate.ctl, with the ADC's clock) that the output CM stays within
 * 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the sampling switches'
-* kicks) and the input pair's tail above 50 mV at every time point ("ERROR: ... not in
+* kicks) and the input pair's tail at least 50 mV over its vdss at every time point ("ERROR: ... not in
 * its operating state ...", and no data for the post script).
 * Run time about 7 min at tt (one thread).
 .include ../spice/giasdc.spice
@@ -140,6 +143,16 @@ if tailmin < -0.9
 end
 let tail_mv = tailmin * 1000
 echo "tail_vds_min_mv = $&tail_mv"
+* the tail's margin over its saturation voltage at the trough (R3-1): vdss from
+* lib/stage.spice's replica of MT at the run's last point
+let tvdss = 1e3
+let tvdss = @n.xopsrep.nsg13_lv_nmos[vdss]
+if tvdss >= 1e3 or tvdss <= 0
+  echo "ERROR: the tail replica's vdss not read"
+  quit 1
+end
+let tail_sat = (tailmin - tvdss) * 1000
+echo "tail_sat_mv = $&tail_sat"
 let vcs = v(csp) - v(csn)
 wrdata sfdr.dat vcs
 quit 0

@@ -22,7 +22,7 @@
 * 1 kHz gains are taken at cal = 0 (the banks are capacitors and don't move them).
 * Operating state (lib/opstate.ctl), before each mode and bit's analyses: a 1.5 us
 * transient from the operating point, over whose last 0.5 us the output CM must stay
-* within 40 mV of vocm and the input pair's tail above 50 mV at every time point;
+* within 40 mV of vocm and the input pair's tail 50 mV over its vdss at every time point;
 * then the op, from which every .ac starts as before, must equal the transient's first
 * point within 1 mV (outp, outn, tail). Otherwise "ERROR: ... not in its operating
 * state ..." (or "... not the operating state ...") and ngspice exits with status 1.
@@ -98,6 +98,7 @@
 * Needs: .param vdd, the kit MOS, RES and CAP models, the four leaf cells.
 
 .include lib/adcfe.spice
+.include lib/tailrep_top.spice
 
 *------------------------------------------------------------------------
 * bench models (lib/stage.spice); vsig has no AC here
@@ -125,8 +126,8 @@ vcal cal 0 0
 *------------------------------------------------------------------------
 * the stage: the instances of spice/giasdc.spice, probe nets renamed
 *------------------------------------------------------------------------
-xota ogp ogn oap oan vocm cmo cmi ibn ibp vdd vss giasdc_ota
-xbias iref ibn ibp vdd vss giasdc_bias
+xota ogp ogn oap oan vocm cmo cmi ibn vdd vss giasdc_ota
+xbias iref ibn vdd vss giasdc_bias
 xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
 xmode xp xn vgp vgn outp outn bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
 xcal xp xn vgp vgn outp outn cal vdd vss giasdc_bank c1w=23.2u c1l=23.2u c1m=1 c2w=6.75u c2l=6.75u c2m=1
@@ -141,7 +142,6 @@ xwgp vgp vss cparasitic c=10f
 xwgn vgn vss cparasitic c=10f
 xwcm cmi vss cparasitic c=5f
 xwbn ibn vss cparasitic c=10f
-xwbp ibp vss cparasitic c=10f
 
 *------------------------------------------------------------------------
 * probes: 0 V in series (driver -> load), 0 A into the load side

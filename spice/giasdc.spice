@@ -8,8 +8,8 @@
 *         iref must follow bw10
 *   bw10: 1 selects the 10 MHz corner (mode bank in); cal: 1 switches the calibration bank in
 .subckt giasdc inp inn outp outn vocm iref bw10 cal vdd vss
-xota vgp vgn outp outn vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
-xbias iref ibn ibp vdd vss giasdc_bias
+xota vgp vgn outp outn vocm cmfb cmfb ibn vdd vss giasdc_ota
+xbias iref ibn vdd vss giasdc_bias
 xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
 * mode bank: C1 and C2 again (corner halved, Q kept)
 xmode xp xn vgp vgn outp outn bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
@@ -32,5 +32,4 @@ xwgp vgp vss cparasitic c=10f
 xwgn vgn vss cparasitic c=10f
 xwcm cmfb vss cparasitic c=5f
 xwbn ibn vss cparasitic c=10f
-xwbp ibp vss cparasitic c=10f
 .ends

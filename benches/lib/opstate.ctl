@@ -10,9 +10,17 @@
 *                              over T1 .. T2 of the current transient plot, at every time
 *                              point: the output CM (v(outp) + v(outn))/2 within 40 mV of
 *                              v(vocm), and the input pair's tail node (the OTA's inner node
-*                              tail) above 50 mV: the pair is on (a stage hung with its
-*                              outputs low has the pair off and its tail near 0 V; in
-*                              operation the tail sits about 0.2 to 0.3 V up). Prints one line
+*                              tail, the drain of the tail device MT) at least 50 mV over
+*                              MT's saturation voltage vdss: the tail in saturation (design
+*                              review R3-1; a tail at the edge of triode passed the former
+*                              bound, 50 mV absolute). vdss is the PSP model's own (its
+*                              instance parameter vdss), read from the replica xopsrep of
+*                              lib/stage.spice or lib/tailrep_top.spice, which copies MT's
+*                              gate and drain voltages, at the transient's last point (the
+*                              tail current and so vdss hardly move over a run). The 50 mV
+*                              are the margin that the design review asks at every corner.
+*                              A stage hung with its outputs low has the pair off and its
+*                              tail near 0 V, which fails the same bound. Prints one line
 *                              of figures, or "ERROR: ... not in its operating state ..."
 *                              with the figures, and then ngspice quits with status 1.
 *                              With "adc" (a deck whose ADC front ends are clocked, as
@@ -32,8 +40,10 @@
 * the run) is an ERROR and quit 1 in every mode. The figures are computed from the vectors
 * (no meas), so that no line of the form name = number reaches signoff.
 * Sets, as strings: ops_cm_mean_mv (time-weighted), ops_cm_min_mv, ops_cm_max_mv (output CM
-* less vocm, mV), ops_cm_pp_mv (max less min), ops_tail_min_v (V).
-* Needs: nodes outp, outn and vocm at the top; the vector vdd_v (.csparam vdd_v={vdd});
+* less vocm, mV), ops_cm_pp_mv (max less min), ops_tail_min_v (V), ops_tail_vdss_v (MT's
+* vdss, V), ops_tail_sat_mv (the least tail voltage less vdss, mV).
+* Needs: nodes outp, outn and vocm at the top; the tail replica xopsrep (lib/stage.spice or
+* lib/tailrep_top.spice); the vector vdd_v (.csparam vdd_v={vdd});
 * the variable ops_ota, the OTA's instance path (xdut.xota unless set; the stab deck, which
 * builds the stage from its leaves, sets xota).
 * The first line *ng_script makes ngspice run this file as commands on the loaded circuit;
@@ -42,9 +52,9 @@
 * --- the one place for the OTA's inner node name (the input pair's tail) and the limits
 * (the benches read it only through this)
 set ops_tailnode = tail
-* output CM band around vocm, V; the least tail voltage, V
+* output CM band around vocm, V; the least tail voltage over MT's vdss, V (R3-1)
 set ops_cm_band = 0.04
-set ops_tail_least = 0.05
+set ops_tail_sat_least = 0.05
 if $?ops_ota = 0
   set ops_ota = xdut.xota
 end
@@ -104,12 +114,15 @@ if $ops_m = 0 or $ops_c = 0
   let ops_cmin = vecmin(ops_cmv * ops_in + 1e3 * (1 - ops_in))
   let ops_cmax = vecmax(ops_cmv * ops_in - 1e3 * (1 - ops_in))
   let ops_smin = vecmin(ops_s2v * ops_in + 1e3 * (1 - ops_in))
+  * MT's saturation voltage from the replica (a missing replica leaves the sentinel)
+  let ops_vdss = 1e3
+  let ops_vdss = @n.xopsrep.nsg13_lv_nmos[vdss]
   * time-weighted mean (trapezoids whose two ends are read)
   let ops_n = length(time)
   let ops_dt = (time[1,ops_n-1] - time[0,ops_n-2]) * ops_in[1,ops_n-1] * ops_in[0,ops_n-2]
   let ops_cavg = mean(ops_dt * (ops_cmv[1,ops_n-1] + ops_cmv[0,ops_n-2]) / 2) / mean(ops_dt)
-  if ops_np < 2 or ops_cmin = 1e3 or ops_cmax = -1e3 or ops_cavg = -1e3 or ops_smin = 1e3
-    echo "ERROR: operating state over $ops_t1 to $ops_t2 s not measured (no transient plot, a node not saved, or the window outside the run)"
+  if ops_np < 2 or ops_cmin = 1e3 or ops_cmax = -1e3 or ops_cavg = -1e3 or ops_smin = 1e3 or ops_vdss >= 1e3 or ops_vdss <= 0
+    echo "ERROR: operating state over $ops_t1 to $ops_t2 s not measured (no transient plot, a node not saved, the window outside the run, or no tail replica xopsrep)"
     quit 1
   end
   let ops_v = ops_cmin * 1e3
@@ -121,6 +134,9 @@ if $ops_m = 0 or $ops_c = 0
   let ops_v = (ops_cmax - ops_cmin) * 1e3
   set ops_cm_pp_mv = "$&ops_v"
   set ops_tail_min_v = "$&ops_smin"
+  set ops_tail_vdss_v = "$&ops_vdss"
+  let ops_v = (ops_smin - ops_vdss) * 1e3
+  set ops_tail_sat_mv = "$&ops_v"
   * the transient's first point, its own operating point, for a later "same"
   let ops_v = v(outp)[0]
   set ops_p0 = "$&ops_v"
@@ -129,14 +145,14 @@ if $ops_m = 0 or $ops_c = 0
   let ops_v = ops_s2v[0]
   set ops_s0 = "$&ops_v"
   if $ops_c = 0
-    let ops_lim = $ops_tail_least
+    let ops_lim = ops_vdss + $ops_tail_sat_least
     let ops_band = $ops_cm_band
     let ops_band_mv = ops_band * 1e3
-    if ops_cmin < -ops_band or ops_cmax > ops_band or ops_smin <= ops_lim
-      echo "ERROR: the stage is not in its operating state over $ops_t1 to $ops_t2 s: output CM from vocm $ops_cm_min_mv to $ops_cm_max_mv mV (allowed +-$&ops_band_mv mV), input pair tail down to $ops_tail_min_v V (allowed above $&ops_lim V)"
+    if ops_cmin < -ops_band or ops_cmax > ops_band or ops_smin < ops_lim
+      echo "ERROR: the stage is not in its operating state over $ops_t1 to $ops_t2 s: output CM from vocm $ops_cm_min_mv to $ops_cm_max_mv mV (allowed +-$&ops_band_mv mV), input pair tail down to $ops_tail_min_v V (allowed from $&ops_lim V: the tail's vdss $ops_tail_vdss_v V and 50 mV)"
       quit 1
     end
-    echo "operating state over $ops_t1 to $ops_t2 s: output CM from vocm $ops_cm_min_mv to $ops_cm_max_mv mV, input pair tail down to $ops_tail_min_v V"
+    echo "operating state over $ops_t1 to $ops_t2 s: output CM from vocm $ops_cm_min_mv to $ops_cm_max_mv mV, input pair tail down to $ops_tail_min_v V, $ops_tail_sat_mv mV over the tail's vdss $ops_tail_vdss_v V"
   end
 end
 .endc

@@ -23,3 +23,11 @@ xdut inp inn outp outn vocm iref bw10 cal vdd 0 giasdc
 * state (lib/opstate.ctl: output CM near vocm and the input pair's tail up, over a window
 * of a transient), whatever the op did.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+* Replica of the input pair's tail MT for lib/opstate.ctl's saturation bound (design review
+* R3-1): the same device as giasdc_ota's MT (sg13_lv_nmos 8/1 um, m = 12), its gate and
+* drain copied from the OTA's ibf and tail by unity voltage-controlled sources, so it loads
+* no node of the stage and has MT's operating point; opstate.ctl reads its vdss.
+* tests/test_tailrep.py checks that its size equals MT's in xschem/giasdc_ota.sch.
+eopsrg opsrg 0 xdut.xota.ibf 0 1
+eopsrd opsrd 0 xdut.xota.tail 0 1
+xopsrep opsrd opsrg 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=12

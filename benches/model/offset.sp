@@ -15,7 +15,7 @@
 * differential output at the operating point is then the input offset times
 * A0 / (1 + A0); benches/model_bench.py divides that factor out, for each state with the
 * A0 fitted in that state (ota.sp). Checks, each "ERROR: ..." and exit status 1: the
-* output CM within 40 mV of vocm and the input pair's tail above 50 mV (lib/opstate.ctl's
+* output CM within 40 mV of vocm and the input pair's tail 50 mV over its vdss (lib/opstate.ctl's
 * limits, read here at the op, which has no transient to read); benches/model_bench.py
 * also fails a run whose op came from ngspice's transient fallback.
 vdd vdd 0 {vdd}
@@ -26,8 +26,8 @@ cvo vocm 0 10p
 iiref vdd iref {iref}
 rref vdd iref 20meg
 cref vdd iref 0.5p
-xbias iref ibn ibp vdd vss giasdc_bias
-xota von vop vop von vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
+xbias iref ibn vdd vss giasdc_bias
+xota von vop vop von vocm cmfb cmfb ibn vdd vss giasdc_ota
 
 .option method=gear reltol=1e-4
 .control

@@ -48,6 +48,7 @@
 * Each data file is written once its analysis has run and been checked; a failed analysis
 * or check prints "ERROR: ..." and ngspice exits with status 1.
 .include $ROOT/benches/lib/adcfe.spice
+.include $ROOT/benches/lib/tailrep_top.spice
 
 *------------------------------------------------------------------------
 * bench models (lib/stage.spice, the source's rs_src and cs_src read from it); vsig has
@@ -74,8 +75,8 @@ vcal cal 0 0
 *------------------------------------------------------------------------
 * the stage: the instances of spice/giasdc.spice, the OTA's gates renamed ogp, ogn
 *------------------------------------------------------------------------
-xota ogp ogn outp outn vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
-xbias iref ibn ibp vdd vss giasdc_bias
+xota ogp ogn outp outn vocm cmfb cmfb ibn vdd vss giasdc_ota
+xbias iref ibn vdd vss giasdc_bias
 xmfb inp inn xp xn vgp vgn outp outn vss giasdc_mfb
 xmode xp xn vgp vgn outp outn bw10 vdd vss giasdc_bank c1w=36.6u c1l=36.6u c1m=1 c2w=10.7u c2l=10.7u c2m=1
 xcal xp xn vgp vgn outp outn cal vdd vss giasdc_bank c1w=23.2u c1l=23.2u c1m=1 c2w=6.75u c2l=6.75u c2m=1
@@ -89,7 +90,6 @@ xwgp vgp vss cparasitic c=10f
 xwgn vgn vss cparasitic c=10f
 xwcm cmfb vss cparasitic c=5f
 xwbn ibn vss cparasitic c=10f
-xwbp ibp vss cparasitic c=10f
 
 *------------------------------------------------------------------------
 * the break at the gates, closed here (1e-15 H in series, 1e-18 F to ground and to the
