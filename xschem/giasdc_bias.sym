@@ -8,23 +8,20 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -20 -80 80 {}
+L 4 80 -20 80 80 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {iref} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=ibn dir=inout sim_pinnumber=2}
 L 4 -100 20 -80 20 {}
 T {ibn} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ibp dir=inout sim_pinnumber=3}
+B 5 -102.5 37.5 -97.5 42.5 {name=vdd dir=inout sim_pinnumber=3}
 L 4 -100 40 -80 40 {}
-T {ibp} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vdd dir=inout sim_pinnumber=4}
+T {vdd} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout sim_pinnumber=4}
 L 4 -100 60 -80 60 {}
-T {vdd} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vss dir=inout sim_pinnumber=5}
-L 4 -100 80 -80 80 {}
-T {vss} -75 74 0 0 0.2 0.2 {}
-T {@symname} -60 110 0 0 0.25 0.25 {}
+T {vss} -75 54 0 0 0.2 0.2 {}
+T {@symname} -60 90 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

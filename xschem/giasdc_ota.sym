@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 220 80 220 {}
-L 4 -80 -20 -80 220 {}
-L 4 80 -20 80 220 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vip dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {vip} -75 -6 0 0 0.2 0.2 {}
@@ -35,14 +35,11 @@ T {cmfb_i} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=ibn dir=inout sim_pinnumber=8}
 L 4 -100 140 -80 140 {}
 T {ibn} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=ibp dir=inout sim_pinnumber=9}
+B 5 -102.5 157.5 -97.5 162.5 {name=vdd dir=inout sim_pinnumber=9}
 L 4 -100 160 -80 160 {}
-T {ibp} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=vdd dir=inout sim_pinnumber=10}
+T {vdd} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=vss dir=inout sim_pinnumber=10}
 L 4 -100 180 -80 180 {}
-T {vdd} -75 174 0 0 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=vss dir=inout sim_pinnumber=11}
-L 4 -100 200 -80 200 {}
-T {vss} -75 194 0 0 0.2 0.2 {}
-T {@symname} -60 230 0 0 0.25 0.25 {}
+T {vss} -75 174 0 0 0.2 0.2 {}
+T {@symname} -60 210 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

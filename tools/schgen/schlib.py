@@ -1,8 +1,13 @@
-"""Tiny helper to write xschem schematics with wires, plus geometric checks (texts, crossings)."""
-import math, re
+"""Helper of the schematic generators gen_ota.py and gen_bias.py (tools/schgen/): writes xschem
+schematics with wires (devices of the IHP SG13G2 kit's xschem library, labels, ports, texts) and
+a subcircuit symbol, and checks the drawing's geometry before writing it: shorts and floating
+pins, wires through devices or texts, texts on texts or devices, devices on devices; wire
+crossings are listed for information. Not run by itself."""
+import textwrap
 
 CW = 0.60 * 52   # character width per unit of text scale (sans), xschem units
 CH = 52          # text height per unit of scale
+TIE = 6          # length of a bulk tie stub
 
 def tf(rot, flip, x, y):
     if flip: x = -x
@@ -71,6 +76,29 @@ class Sch:
             self._tbox(x, y, rot, flip, 15, ty, 0.2, len(t), owner=name + ':' + t)
         self._tbox(x, y, rot, flip, -7.5, 8.75, 0.2, 48, tflip=1, owner=name + ':C=')
         return pins
+    # ---------- devices with their supply ties (drawing conventions of the generators)
+    def supply_mos(self, kind, name, x, y, flip, d, g, size, lab_side=None):
+        """MOS with source and bulk on the supply (vss for n, vdd for p): source stub with a label,
+        bulk tied to it. size: (w, l, ng, m)."""
+        sup = 'vss' if kind == 'n' else 'vdd'
+        p = self.mos(kind, name, x, y, flip, {'D': d, 'G': g, 'S': sup, 'B': sup}, *size)
+        sx, sy = p['S']; bx, by = p['B']
+        dirn = 1 if kind == 'n' else -1
+        dx = TIE if not flip else -TIE
+        self.wire((sx, sy), (sx, sy + 20 * dirn))
+        self.wire((bx, by), (bx + dx, by), (bx + dx, sy + 10 * dirn), (sx, sy + 10 * dirn))
+        self.lab(sx, sy + 20 * dirn, sup, lab_side or ('L' if not flip else 'R'))
+        return p
+    def pair_mos(self, name, x, y, flip, d, g, src, size):
+        """NMOS of a differential pair: bulk on vss through a short tie and a label, source free."""
+        p = self.mos('n', name, x, y, flip, {'D': d, 'G': g, 'S': src, 'B': 'vss'}, *size)
+        bx, by = p['B']; dx = TIE if not flip else -TIE
+        self.wire((bx, by), (bx + dx, by), (bx + dx, by + 45))
+        self.lab(bx + dx, by + 45, 'vss', 'R' if not flip else 'L')
+        return p
+    def note(self, x, y, txt, width=52):
+        """a reason beside a device group, wrapped to width characters"""
+        self.text(x, y, '\n'.join(textwrap.wrap(txt, width)))
     # ---------- labels and pins
     def lab(self, x, y, net, side):
         """lab_pin at (x,y); side 'L': text to the left, 'R': to the right."""
@@ -140,6 +168,7 @@ class Sch:
             if f((x1, y1)) not in groups: probs.append('wire touching no pin %s' % ((x1, y1, x2, y2),))
         return {p: name.get(f(p)) for p in par}, probs, f
     def check(self):
+        self._split()
         probs = []
         nm, p2, f = self.nets(); probs += p2
         # wire through device body
@@ -170,14 +199,15 @@ class Sch:
                 if c: cross.append((W[i], W[j]))
         return probs, cross
     def write(self, path):
+        """write the .sch (wires split at every pin and wire end on them, each labelled with its net)"""
         self._split()
         nm, probs, f = self.nets()
         with open(path, 'w') as fh:
             fh.write('v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n')
+            for t in self.texts: fh.write(t + '\n')   # the title first: it names the generator
             for (x1, y1, x2, y2) in self.wires:
                 fh.write('N %g %g %g %g {lab=%s}\n' % (x1, y1, x2, y2, nm.get((x1, y1)) or ''))
             for i in self.inst: fh.write(i + '\n')
-            for t in self.texts: fh.write(t + '\n')
 
 def onseg(px, py, x1, y1, x2, y2):
     if min(x1, x2) - 1e-9 <= px <= max(x1, x2) + 1e-9 and min(y1, y2) - 1e-9 <= py <= max(y1, y2) + 1e-9:
@@ -218,3 +248,36 @@ def rvalue(model, w, l):
     for div, suf in ((1e6, 'M'), (1e3, 'k'), (1, '')):
         if r >= div:
             return ('%.3g' % (r / div)) + suf
+
+
+def write_sym(path, ports):
+    """a subcircuit symbol: a box with the ports on its left side, in the order given (the
+    subcircuit's port order, sim_pinnumber 1, 2, ...)"""
+    h = 20 * len(ports)
+    out = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}',
+           'K {type=subcircuit', 'format="@name @pinlist @symname"', 'template="name=x1"', '}',
+           'V {}', 'S {}', 'E {}',
+           'L 4 -80 -20 80 -20 {}', 'L 4 -80 %g 80 %g {}' % (h, h),
+           'L 4 -80 -20 -80 %g {}' % h, 'L 4 80 -20 80 %g {}' % h]
+    for i, p in enumerate(ports):
+        y = 20 * i
+        out += ['B 5 -102.5 %g -97.5 %g {name=%s dir=inout sim_pinnumber=%d}' % (y - 2.5, y + 2.5, p, i + 1),
+                'L 4 -100 %g -80 %g {}' % (y, y), 'T {%s} -75 %g 0 0 0.2 0.2 {}' % (p, y - 6)]
+    out += ['T {@symname} -60 %g 0 0 0.25 0.25 {}' % (h + 10), 'T {@name} -60 -40 0 0 0.25 0.25 {}']
+    with open(path, 'w') as fh:
+        fh.write('\n'.join(out) + '\n')
+
+
+def run(sheet, ports, argv, usage):
+    """command line of a generator: OUT.sch [OUT.sym]; prints the drawing's problems and crossings,
+    writes nothing and exits 1 when there is a problem"""
+    if len(argv) not in (2, 3) or not argv[1].endswith('.sch') or (len(argv) == 3 and not argv[2].endswith('.sym')):
+        raise SystemExit(usage)
+    probs, cross = sheet.check()
+    for p in probs: print('PROBLEM', p)
+    for c in cross: print('cross', c)
+    if probs:
+        raise SystemExit('%d problems: nothing written' % len(probs))
+    sheet.write(argv[1]); print('wrote', argv[1])
+    if len(argv) == 3:
+        write_sym(argv[2], ports); print('wrote', argv[2])

@@ -13,9 +13,9 @@ the build: the product's leaves are xschem/ and layout/ as they stand.
   M6 140/0.35 um, sinks 100/2 um, M8 30/2 um, the feed-forward low-pass RF5/CF5, actuator
   ratio 3, bias 64 uA into ibn with no gate filter); the devices that changed since are
   listed in ota_candidate.spice. Checked then: both netlist equal to that step's netlists,
-  device by device. The two .sch files were written by the scripts in `schgen/`
-  (`python3 gen_ota.py OUT.sch`, `python3 gen_bias.py OUT.sch`; see their argument handling),
-  kept as they were run; their import path now points at their own folder.
+  device by device. The two .sch files were written by the generator scripts that are now
+  in tools/schgen/ (moved from here and updated there to the final candidate netlist; the
+  diff keeps the sheets of the earlier step).
 - `layout.diff`: against this revision's layout/ and fault patches: layout/giasdc_ota.tcl's
   tables for the final candidate netlist, with the straps and mirrored routing of the product's
   script; checked then with `signoff run signoff/giasdc_ota.toml` on that netlist: DRC 0,
