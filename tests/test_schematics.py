@@ -56,10 +56,11 @@ OTA = [
     "XM14 cmfb_o cmfb_o vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1",
     "XM15 dd dd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2",
     "XRLP vcms vcmsl vss rhigh w=0.5u l=150u m=1 b=0",
-    "XCLP vcmsl vss cap_cmim w=50u l=50u m=1",
+    "XRLR vocm vocml vss rhigh w=0.5u l=150u m=1 b=0",
+    "XCLP vcmsl vocml cap_cmim w=35.4u l=35.4u m=1",
     "XM23 sc ibf vss vss sg13_lv_nmos w=8u l=1u ng=1 m=2",
     "XM21 so vcmsl sc vss sg13_lv_nmos w=20u l=1u ng=8 m=1",
-    "XM22 sd vocm sc vss sg13_lv_nmos w=20u l=1u ng=8 m=1",
+    "XM22 sd vocml sc vss sg13_lv_nmos w=20u l=1u ng=8 m=1",
     "XM25 sd sd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1",
     "XM24 so sd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1",
     "XM26 cmfb_o so vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=4",
@@ -108,7 +109,7 @@ def test_resistor_values_shown():
     with open(os.path.join(ROOT, "xschem", "giasdc_ota.sch")) as f:
         text = f.read()
     found = re.findall(r"^C \{sg13g2_pr/(rppd|rhigh)\.sym\} [^{]*\{([^}]*)\}", text, re.M)
-    assert len(found) == 9   # RBF RA1 RA2 RZP RZN RCP RCN RDG RLP
+    assert len(found) == 10   # RBF RA1 RA2 RZP RZN RCP RCN RDG RLP RLR
     for sym, attrs in found:
         a = dict(kv.split("=", 1) for kv in attrs.split())
         assert a["b"] == "0" and a["m"] == "1", a

@@ -58,8 +58,12 @@ weak inversion, 32 uA each side, a
 degeneration; the CM loop crosses
 near 20 MHz), cmfb_o diode on the
 vocm side} 1740 150 0 0 0.2 0.2 {}
-T {slow path: 100 kHz low-pass, five-
-transistor amplifier, M26 into the
+T {slow path: the difference vcms - vocm
+low-passed near 100 kHz (rhigh on each
+gate, one MIM between them: a step of
+vocm reaches both gates alike, so the
+slow path does not push the CM past it),
+five-transistor amplifier, M26 into the
 cmfb_o diode (DC gain)} 2810 -280 0 0 0.2 0.2 {}
 N -650 -550 -650 -560 {lab=vdd}
 N -650 -560 -650 -570 {lab=vdd}
@@ -323,8 +327,12 @@ N 1990 -30 2140 -30 {lab=sb}
 N 1720 120 2320 120 {lab=vcms}
 N 2320 180 2320 200 {lab=vcmsl}
 N 2320 200 2420 200 {lab=vcmsl}
-N 2420 200 2420 200 {lab=vcmsl}
-N 2420 260 2420 280 {lab=vss}
+N 2420 200 2600 200 {lab=vcmsl}
+N 2880 120 2960 120 {lab=vocm}
+N 2880 180 2880 200 {lab=vocml}
+N 2880 200 2780 200 {lab=vocml}
+N 2600 260 2780 260 {lab=vocml}
+N 2780 260 2780 200 {lab=vocml}
 N 2500 -160 2506 -160 {lab=vss}
 N 2506 -160 2506 -115 {lab=vss}
 N 2700 -160 2694 -160 {lab=vss}
@@ -332,6 +340,9 @@ N 2694 -160 2694 -115 {lab=vss}
 N 2420 200 2420 80 {lab=vcmsl}
 N 2420 80 2420 -160 {lab=vcmsl}
 N 2420 -160 2460 -160 {lab=vcmsl}
+N 2780 200 2780 80 {lab=vocml}
+N 2780 80 2780 -160 {lab=vocml}
+N 2780 -160 2740 -160 {lab=vocml}
 N 2500 -290 2500 -300 {lab=vdd}
 N 2500 -300 2500 -310 {lab=vdd}
 N 2500 -260 2494 -260 {lab=vdd}
@@ -486,14 +497,15 @@ C {devices/lab_wire.sym} 2140 -90 0 1 {name=l49 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1800 10 0 0 {name=l50 sig_type=std_logic lab=ibf}
 C {devices/lab_pin.sym} 2180 10 0 1 {name=l51 sig_type=std_logic lab=ibf}
 C {sg13g2_pr/rhigh.sym} 2320 150 0 1 {name=RLP w=0.5u l=150u model=rhigh body=vss spiceprefix=X b=0 m=1 value=444k}
-C {sg13g2_pr/cap_cmim.sym} 2420 230 0 1 {name=CLP model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 280 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 2880 150 0 0 {name=RLR w=0.5u l=150u model=rhigh body=vss spiceprefix=X b=0 m=1 value=444k}
+C {sg13g2_pr/cap_cmim.sym} 2600 230 0 0 {name=CLP model=cap_cmim w=35.4u l=35.4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 120 0 1 {name=l52 sig_type=std_logic lab=vocm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -160 0 0 {name=M21 l=1u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2506 -115 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 -160 0 1 {name=M22 l=1u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2694 -115 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2420 80 0 1 {name=l55 sig_type=std_logic lab=vcmsl}
-C {devices/lab_pin.sym} 2740 -160 0 1 {name=l56 sig_type=std_logic lab=vocm}
+C {devices/lab_wire.sym} 2780 80 0 0 {name=l56 sig_type=std_logic lab=vocml}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -260 0 1 {name=M24 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -310 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -260 0 0 {name=M25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

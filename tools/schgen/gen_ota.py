@@ -50,8 +50,8 @@ SIZES = {
     'M11 M12':     ('20u', '1u', 8, 1),       # fast path pair
     'M14':         ('2u', '0.5u', 1, 1),      # cmfb_o diode
     'M15':         ('2u', '0.5u', 1, 2),
-    'RLP':         ('0.5u', '150u'),          # rhigh: slow path low-pass
-    'CLP':         ('50u', '50u'),
+    'RLP RLR':     ('0.5u', '150u'),          # rhigh: slow path low-passes, one on each gate
+    'CLP':         ('35.4u', '35.4u'),        # MIM between the two low-passes' outputs
     'M23':         ('8u', '1u', 1, 2),        # slow path tail
     'M21 M22':     ('20u', '1u', 8, 1),       # slow path pair
     'M24 M25':     ('2u', '0.5u', 1, 1),      # slow path mirror load
@@ -100,7 +100,9 @@ R_SENSE = 'CM sense: vcms, the average of vop and von'
 R_FAST = ('fast path: a pair of 20/1 um in weak inversion, 32 uA each side, a 2/2 um rppd between the '
           'sources (about 0.3 kohm: a light degeneration; the CM loop crosses near 20 MHz), cmfb_o diode '
           'on the vocm side')
-R_SLOW = 'slow path: 100 kHz low-pass, five-transistor amplifier, M26 into the cmfb_o diode (DC gain)'
+R_SLOW = ('slow path: the difference vcms - vocm low-passed near 100 kHz (rhigh on each gate, one MIM between '
+          'them: a step of vocm reaches both gates alike, so the slow path does not push the CM past it), '
+          'five-transistor amplifier, M26 into the cmfb_o diode (DC gain)')
 
 s = Sch()
 
@@ -229,16 +231,22 @@ s.wire(m11['S'], (cx + 140, yf + 70), m13a['D']); s.wire((cx + 140, yf + 70), rd
 s.wire(m12['S'], (cx + 440, yf + 70), (cx + 440, yf + 130), m13b['D']); s.wire(rdg['M'], (cx + 440, yf + 130))
 s.wlab(cx + 140, yf + 70, 'sa', 'L'); s.wlab(cx + 440, yf + 70, 'sb', 'R')
 s.lab(*m13a['G'], 'ibf', 'L'); s.lab(*m13b['G'], 'ibf', 'R')
-# slow path
+# slow path: the pair M21, M22 mirrored about x = sx + 140; each gate behind its own rhigh (RLP from
+# vcms, RLR from vocm, mirror images), CLP on the axis between the two low-passes' outputs (vcmsl
+# from the left into its top plate, vocml from the right into its bottom plate)
 sx = cx + 760
+MS = lambda x: 2 * (sx + 140) - x
 rlp = s.res('rhigh', 'RLP', sx - 140, yb + 30, 0, 1, {'P': 'vcms', 'M': 'vcmsl'}, *sz('RLP'))
-clp = s.cap('CLP', sx - 40, yb + 110, 0, 1, {'c0': 'vcmsl', 'c1': 'vss'}, *sz('CLP'))
+rlr = s.res('rhigh', 'RLR', MS(sx - 140), yb + 30, 0, 0, {'P': 'vocm', 'M': 'vocml'}, *sz('RLR'))
+clp = s.cap('CLP', sx + 140, yb + 110, 0, 0, {'c0': 'vcmsl', 'c1': 'vocml'}, *sz('CLP'))
 s.wire((cx + 20, yb), rlp['P']); s.wire(rlp['M'], (sx - 140, yb + 80), (sx - 40, yb + 80), clp['c0'])
-s.wire(clp['c1'], (sx - 40, yb + 160)); s.lab(sx - 40, yb + 160, 'vss', 'R')
+s.wire(rlr['P'], (MS(sx - 220), yb)); s.lab(MS(sx - 220), yb, 'vocm', 'R')
+s.wire(rlr['M'], (MS(sx - 140), yb + 80), (MS(sx - 40), yb + 80))
+s.wire(clp['c1'], (MS(sx - 40), yb + 140), (MS(sx - 40), yb + 80))
 m21 = s.pair_mos('M21', sx + 20, yf, 0, 'so', 'vcmsl', 'sc', sz('M21'))
-m22 = s.pair_mos('M22', sx + 260, yf, 1, 'sd', 'vocm', 'sc', sz('M22'))
+m22 = s.pair_mos('M22', MS(sx + 20), yf, 1, 'sd', 'vocml', 'sc', sz('M22'))
 s.wire((sx - 40, yb + 80), (sx - 40, yf), m21['G']); s.wlab(sx - 40, yb - 40, 'vcmsl', 'R')
-s.lab(*m22['G'], 'vocm', 'R')
+s.wire((MS(sx - 40), yb + 80), (MS(sx - 40), yf), m22['G']); s.wlab(MS(sx - 40), yb - 40, 'vocml', 'L')
 m24 = s.supply_mos('p', 'M24', sx + 60, yl, 1, 'so', 'sd', sz('M24'))
 m25 = s.supply_mos('p', 'M25', sx + 220, yl, 0, 'sd', 'sd', sz('M25'))
 s.wire(m24['D'], (sx + 40, yl + 50), m21['D']); s.wire(m25['D'], (sx + 240, yl + 50), m22['D'])
