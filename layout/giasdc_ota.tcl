@@ -44,51 +44,90 @@ set topcell giasdc_ota
 #              (segment 1 runs up from a, segment 2 down, ...; the last ends on b)
 #   cmim:      w l of the plate; nf, units unused; nets = top bottom (top plate first)
 # Units against the schematic (build/netlist/giasdc_ota.spice), and why:
-#   MT, M23, M13A/B, MBN: the schematic's 2/1 um units, two to a cell where the count is
-#     even (shared source), one where it is odd;
-#   M7P, M7N (30 x 2/1 um each): 10 units of 3 fingers, five of each in each sink row, so
-#     that each row is a mirror image with P and N exchanged;
-#   M1, M2 (60/1, 16 fingers of 3.75 um): 4 units of 4 fingers, two of each in each pair row;
-#   M11, M12 (20/1, 8 fingers of 2.5 um) and M21, M22 (40/1, 8 fingers of 5 um): 4 units of
-#     2 fingers each, a cross-quad for each pair;
-#   MK1, MK2 (1/8): one finger each; M6P, M6N (40/0.13, 8 fingers of 5 um): 4 units of 2
-#     fingers; M3, M4, M14, M15: the schematic's units;
-#   RCP, RCN (150 um): 3 segments of 50 um, RDG (60 um) 2 of 30 um, RLP (rhigh, 150 um) 4 of
-#     37.5 um: no longer than the low-pass cap CLP they stand beside; caps as in the schematic.
+#   MBN (2 units), MT (12), M13A/B (4 each), M23 (2), MF1 (1): the schematic's 8/1 um units,
+#     one finger a cell, interdigitated in the tail row (each device's units mirror images
+#     about the axis; M13A M13B M23 M13B M13A on each side, so that M13A's and M13B's
+#     centroids meet); MF1, the single one, on the axis; MT, M13A/B, M23, MF1, MK1, MK2 have
+#     their gates on ibf, MBN (the diode) on ibn;
+#   M1, M2 (80/2, 4 fingers of 20 um): 4 one-finger units each, M1 M2 M2 M1 | M2 M1 M1 M2;
+#   M11, M12, M21, M22 (20/1, 8 fingers of 2.5 um): 4 units of 2 fingers, a cross-quad for
+#     each pair over the tail and pair rows;
+#   M7P, M7N (200/2, 40 fingers of 5 um): 20 units of 2 fingers each, over three sink rows:
+#     six of each in the outer rows (each the other's mirror image with P and N exchanged),
+#     eight of each in the middle one, drawn there as four units of 4 fingers (M7P:4) placed
+#     so that its own P and N centroids sit on the axis; M8 (65/2, 13 fingers of 5 um, M7's
+#     finger): one-finger units, three of 2 fingers (M8:2) in each outer row's middle and
+#     the odd one on the axis of the middle row;
+#   M6P, M6N (142.8/0.35, 34 fingers of 4.2 um): one-finger units, 17 of each device in each
+#     second-stage row: four cells of 4 (M6P:4) in the pattern P N N P (second_a) or N P P N
+#     (second_b) on each side, whose centroids lie on the axis row by row, and one single
+#     finger at the rows' outer ends, M6P's on the left in second_a and on the right in
+#     second_b (so the two rows' single fingers cancel); M5 (42/0.35, 10 fingers of 4.2 um,
+#     M6's finger) 5 units of 2 in the middle, three in second_a, two in second_b beside a
+#     dummy on the axis that keeps the two rows' cells one above the other; M3, M4 (56/0.7,
+#     8 fingers of 7 um) 4 units of 2 beside them, a common centroid over the two rows;
+#     MF2, MF3 (4/1, m=2): one unit each side, MF2 in second_a and MF3 in second_b, between
+#     M3/M4 and M5; MK1, MK2 (1/8), MXP, MXN, M14, M24, M25 (one finger each), M15 (2),
+#     M26 (4), M6CP, M6CN (6 each): the schematic's units;
+#   RA1, RA2 (rhigh, 300 um): 6 segments of 50 um; RCP, RCN (rhigh, 150 um) 3 of 50 um;
+#     RLP and RBF (rhigh, 150 um each) 4 of 37.5 um: no longer than the low-pass cap CLP
+#     they stand beside; RDG (rppd 2/2 um, one square) as two parallel halves of 1/2 um,
+#     RDGA left and RDGB right (netgen adds parallel widths at equal length), each with sa
+#     below and sb above, so each end faces itself across the axis (two segments of 2/1 um
+#     in series would add two heads, 35 ohm against 294); caps as in the schematic (CBF 42 um
+#     on the axis of the caps row, CA1 and CA2 at the ends of the cmfbp row).
 # ------------------------------------------------------------------------------------------
 set devices {
-    MBN   nmos 2    1    1 1  {ibn ibn vss}
-    MT    nmos 2    1    2 6  {tail ibn vss}
-    M23   nmos 2    1    2 2  {sc ibn vss}
-    M1    nmos 3.75 1    4 4  {o1n vip tail}
-    M2    nmos 3.75 1    4 4  {o1p vin tail}
-    M7P   nmos 2    1    3 10 {vop ibn vss}
-    M7N   nmos 2    1    3 10 {von ibn vss}
-    M13A  nmos 2    1    1 2  {sa ibn vss}
-    M13B  nmos 2    1    1 2  {sb ibn vss}
-    M11   nmos 2.5  1    2 4  {cmfb_o vcms sa}
-    M12   nmos 2.5  1    2 4  {dd vocm sb}
-    M21   nmos 5    1    2 4  {cmfb_o vcmsl sc}
-    M22   nmos 5    1    2 4  {dd vocm sc}
-    MK1   nmos 1    8    1 1  {o1n ibn vss}
-    MK2   nmos 1    8    1 1  {o1p ibn vss}
-    MBP   pmos 4    1    1 1  {ibp ibp vdd}
-    M3    pmos 1.5  0.5  1 6  {o1n cmfb_i vdd}
-    M4    pmos 1.5  0.5  1 6  {o1p cmfb_i vdd}
-    M6P   pmos 5    0.13 2 4  {vop o1n vdd}
-    M6N   pmos 5    0.13 2 4  {von o1p vdd}
-    M14   pmos 1.5  0.5  1 4  {cmfb_o cmfb_o vdd}
-    M15   pmos 1.5  0.5  1 4  {dd dd vdd}
+    MBN   nmos 8    1    1 2  {ibn ibn vss}
+    MT    nmos 8    1    1 12 {tail ibf vss}
+    M13A  nmos 8    1    1 4  {sa ibf vss}
+    M13B  nmos 8    1    1 4  {sb ibf vss}
+    M23   nmos 8    1    1 2  {sc ibf vss}
+    M1    nmos 20   2    1 4  {o1n vip tail}
+    M2    nmos 20   2    1 4  {o1p vin tail}
+    MK1   nmos 1    8    1 1  {o1n ibf vss}
+    MK2   nmos 1    8    1 1  {o1p ibf vss}
+    M7P   nmos 5    2    2 20 {vop nbf vss}
+    M7N   nmos 5    2    2 20 {von nbf vss}
+    M8    nmos 5    2    1 13 {nbf nbf vss}
+    M11   nmos 2.5  1    2 4  {dd vcms sa}
+    M12   nmos 2.5  1    2 4  {cmfb_o vocm sb}
+    M21   nmos 2.5  1    2 4  {so vcmsl sc}
+    M22   nmos 2.5  1    2 4  {sd vocm sc}
+    M3    pmos 7    0.7  2 4  {o1n vcm1 vdd}
+    M4    pmos 7    0.7  2 4  {o1p vcm1 vdd}
+    M6P   pmos 4.2  0.35 1 34 {vop o1n vdd}
+    M6N   pmos 4.2  0.35 1 34 {von o1p vdd}
+    M5    pmos 4.2  0.35 2 5  {nbf vcm1 vdd}
+    MF1   nmos 8    1    1 1  {pf ibf vss}
+    MF2   pmos 4    1    1 2  {pf pf vdd}
+    MF3   pmos 4    1    1 2  {nbf pf vdd}
+    MXP   pmos 1    0.5  1 1  {o1n o1p vdd}
+    MXN   pmos 1    0.5  1 1  {o1p o1n vdd}
+    M6CP  pmos 2    0.5  1 6  {vop cmfb_i vdd}
+    M6CN  pmos 2    0.5  1 6  {von cmfb_i vdd}
+    M14   pmos 2    0.5  1 1  {cmfb_o cmfb_o vdd}
+    M15   pmos 2    0.5  1 2  {dd dd vdd}
+    M25   pmos 2    0.5  1 1  {sd sd vdd}
+    M24   pmos 2    0.5  1 1  {so sd vdd}
+    M26   pmos 2    0.5  1 4  {cmfb_o so vdd}
     RZP   rppd  1   3    1 1  {o1n zp}
     RZN   rppd  1   3    1 1  {o1p zn}
-    RCP   rppd  1   50   1 3  {vop vcms}
-    RCN   rppd  1   50   1 3  {von vcms}
-    RDG   rppd  1   30   1 2  {sa sb}
+    RDGA  rppd  1   2    1 1  {sa sb}
+    RDGB  rppd  1   2    1 1  {sa sb}
+    RA1   rhigh 0.5 50   1 6  {o1n vcm1}
+    RA2   rhigh 0.5 50   1 6  {o1p vcm1}
+    RCP   rhigh 0.5 50   1 3  {vop vcms}
+    RCN   rhigh 0.5 50   1 3  {von vcms}
+    RBF   rhigh 0.5 37.5 1 4  {ibn ibf}
     RLP   rhigh 0.5 37.5 1 4  {vcms vcmsl}
+    CA1   cmim 12   12   - -  {o1n vcm1}
+    CA2   cmim 12   12   - -  {o1p vcm1}
     CCP   cmim 14   14   - -  {zp vop}
     CCN   cmim 14   14   - -  {zn von}
     CCMP  cmim 20   20   - -  {vop vcms}
     CCMN  cmim 20   20   - -  {von vcms}
+    CBF   cmim 42   42   - -  {ibf vss}
     CLP   cmim 50   50   - -  {vcmsl vss}
 }
 
@@ -96,6 +135,7 @@ set devices {
 # 2. Rows, bottom to top: name well pattern. Well n: p substrate, ptap strips (vss);
 # well p: n-well, ntap strips (vdd). Pattern tokens, left to right:
 #   DEV      the next unit of DEV; DEV.K its unit K (a resistor's segment K)
+#   DEV:N    one cell of N fingers that takes N / nf of DEV's units (N a multiple of its nf)
 #   -DEV     a dummy unit shaped like DEV, all its pins on the well net; -DEV:N with N fingers
 #   A/B      cap A below cap B, stacked
 #   |        a wider gap between groups, with a well-net Metal1 line from tap strip to tap
@@ -107,18 +147,19 @@ set devices {
 proc rep {n args} { set r {}; for {set i 0} {$i < $n} {incr i} { set r [concat $r $args] }; return $r }
 
 set rows [list \
-    [list sink_a n [concat -M7P [rep 5 M7P M7N] -M7P]] \
-    [list sink_b n [concat -M7P [rep 5 M7N M7P] -M7P]] \
-    [list tail   n {MK1 | -M13A M13A M13B | -MT MT MT M23 MT MBN MT M23 MT MT -MT | M13B M13A -M13A | MK2}] \
-    [list pair_b n {-M21:1 M22 M21 | -M11:1 M12 M11 | -M1:1 M1 M2 | M1 M2 -M1:1 | M11 M12 -M11:1 | M21 M22 -M21:1}] \
-    [list pair_a n {-M21:1 M21 M22 | -M11:1 M11 M12 | -M1:1 M2 M1 | M2 M1 -M1:1 | M12 M11 -M11:1 | M22 M21 -M21:1}] \
-    [list lp     n {RZP RCP RCP RCP | RDG | RLP RLP | CLP | RLP RLP | RDG | RCN.3 RCN.2 RCN.1 RZN}] \
-    [list caps   n {CCP CCMP | CCMN CCN}] \
-    [list second p [concat -MBP MBP | -M6P [rep 4 M6P M6N] -M6N | -MBP -MBP]] \
-    [list loads  p [concat -M14 M14 M15 M14 M15 | -M3 [rep 6 M3 M4] -M4 | M15 M14 M15 M14 -M14]] \
+    [list sink_a n {-M7P:1 M7P M7N M7P M7N M7P M7N M8:2 M8:2 M8:2 M7P M7N M7P M7N M7P M7N -M7P:1}] \
+    [list sink_b n {-M7P:1 M7N:4 M7P:4 M7P:4 M7N:4 M8 M7P:4 M7N:4 M7N:4 M7P:4 -M7P:1}] \
+    [list sink_c n {-M7P:1 M7N M7P M7N M7P M7N M7P M8:2 M8:2 M8:2 M7N M7P M7N M7P M7N M7P -M7P:1}] \
+    [list tail   n {-M21:1 M21 M22 | -M11:1 M11 M12 | -MT M13A M13B M23 M13B M13A MT MT MT MBN MT MT MT MF1 MT MT MT MBN MT MT MT M13A M13B M23 M13B M13A -MT | M12 M11 -M11:1 | M22 M21 -M21:1}] \
+    [list pair   n {MK1 | -M21:1 M22 M21 | -M11:1 M12 M11 | -M1 M1 M2 M2 M1 | M2 M1 M1 M2 -M1 | M11 M12 -M11:1 | M21 M22 -M21:1 | MK2}] \
+    [list lp     n {RZP | RDGA | RA1 RA1 RA1 RA1 RA1 RA1 RCP RCP RCP RBF.2 RBF.1 RLP.2 RLP.1 | CLP | RLP.4 RLP.3 RBF.4 RBF.3 RCN.3 RCN.2 RCN.1 RA2.6 RA2.5 RA2.4 RA2.3 RA2.2 RA2.1 | RDGB | RZN}] \
+    [list caps n {CCP/CCMP | CBF | CCN/CCMN}] \
+    [list second_a p {-M6P:2 M6P M6P:4 M6N:4 M6N:4 M6P:4 M3 M4 MF2 M5 M5 M5 MF2 M3 M4 M6N:4 M6P:4 M6P:4 M6N:4 M6N -M6P:2}] \
+    [list second_b p {-M6P:2 M6N M6N:4 M6P:4 M6P:4 M6N:4 M4 M3 MF3 M5 -M5 M5 MF3 M4 M3 M6P:4 M6N:4 M6N:4 M6P:4 M6P -M6P:2}] \
+    [list cmfbp p {CA1 MXP | -M6CP M6CP M6CP M6CP M6CP M6CP M6CP | -M26 M26 M15 M26 | M25 M14 M24 | M26 M15 M26 -M26 | M6CN M6CN M6CN M6CN M6CN M6CN -M6CP | MXN CA2}] \
 ]
 
-set ports {vip vin vop von vocm cmfb_o cmfb_i ibn ibp vdd vss}
+set ports {vip vin vop von vocm cmfb_o cmfb_i ibn vdd vss}
 
 # ------------------------------------------------------------------------------------------
 # 3. Symmetry, output current and shields
@@ -134,7 +175,7 @@ set ports {vip vin vop von vocm cmfb_o cmfb_i ibn ibp vdd vss}
 set twins      {vip vin  vop von  o1n o1p  zp zn}
 set wide       {vop von}
 set shielded   {o1n o1p}
-set aggressors {tail cmfb_o cmfb_i dd sa sb sc vcms vcmsl vocm RDG_* RLP_*}
+set aggressors {tail cmfb_o cmfb_i dd sa sb sc so sd vcms vcmsl vocm RLP_*}
 
 # ------------------------------------------------------------------------------------------
 # 4. Dimensions (um)
@@ -357,15 +398,24 @@ foreach r $rows {
             lassign [split $dn .] dn k
             if {![info exists dev($dn)]} { error "row $rname: unknown device $dn" }
             lassign $dev($dn) type w l nf units nets
-            if {$dummy && $dnf ne ""} { set nf $dnf }
             if {$type eq "cmim"} { set units 1 }
+            # DEV:N, a unit of N fingers: for a dummy any N; for a device a multiple of its
+            # table's nf, counted as that many of its units
+            set take 1
+            if {$dnf ne "" && !$dummy} {
+                if {$type ni {nmos pmos} || $dnf % $nf} { error "row $rname: $tok is no multiple of the $nf fingers of a $dn unit" }
+                set take [expr {$dnf / $nf}]
+            }
+            if {$dnf ne ""} { set nf $dnf }
             if {!$dummy} {
-                if {[incr used($dn)] > $units} { error "row $rname: more units of $dn than the $units in the table" }
-                if {$k eq ""} {
-                    for {set k 1} {[info exists unitdone($dn,$k)]} {incr k} {}
+                if {[incr used($dn) $take] > $units} { error "row $rname: more units of $dn than the $units in the table" }
+                for {set t 0} {$t < $take} {incr t} {
+                    if {$k eq "" || $t > 0} {
+                        for {set k 1} {[info exists unitdone($dn,$k)]} {incr k} {}
+                    }
+                    if {$k < 1 || $k > $units || [info exists unitdone($dn,$k)]} { error "row $rname: unit $k of $dn" }
+                    set unitdone($dn,$k) 1
                 }
-                if {$k < 1 || $k > $units || [info exists unitdone($dn,$k)]} { error "row $rname: unit $k of $dn" }
-                set unitdone($dn,$k) 1
             }
             switch $type {
                 nmos - pmos {
@@ -474,6 +524,7 @@ proc istwin {n} { return [info exists ::twin($n)] }
 proc twinof {n} { return [expr {[info exists ::twin($n)] ? $::twin($n) : $n}] }
 proc isnode {n} { return [expr {$n in $::resnodes}] }
 set asym {}
+set asympins {}      ;# {ri x}: pins of common nets that face another net (no mirror image)
 array set asymch {}   ;# ch,net: a common net with a pin that faces another net in channel ch
 array set nodetwin {}
 foreach p $allpins {
@@ -490,7 +541,7 @@ foreach p $allpins {
             error "row $rn: pin of $net at x = [g $x] has no pin facing it at x = [g [expr {-$x}]]"
         }
         if {$x < 0} { lappend asym "$rn:$net/-" }
-        if {$net ne $wn} { set asymch($ch,$net) 1 }
+        if {$net ne $wn} { set asymch($ch,$net) 1; lappend asympins [list $ri $x] }
         continue
     }
     set mnet [lindex $m 3]
@@ -509,7 +560,7 @@ foreach p $allpins {
         error "row $rn: pin of $net at x = [g $x] faces $mnet, not [twinof $net]"
     }
     if {$x < -$EPS} { lappend asym "$rn:$net/$mnet" }
-    if {$net ne $wn} { set asymch($ch,$net) 1 }
+    if {$net ne $wn} { set asymch($ch,$net) 1; lappend asympins [list $ri $x] }
 }
 foreach n [array names nodetwin] {
     if {$nodetwin($n) ne $n} { set twin($n) $nodetwin($n) }
@@ -680,6 +731,16 @@ proc colconflict {x w lo hi net soft} {
             set need [expr {$need + 0.8}]
         }
         if {abs($x - $x2) < $need - 0.001} { return 1 }
+    }
+    # a twin net's column keeps 1 um from the unmatched pins of the rows it crosses (the
+    # ends of a common resistor drawn across the axis, a common unit on the axis): what it
+    # would couple to there has no image beside its twin's column
+    if {$soft && [istwin $net]} {
+        foreach ap $::asympins {
+            lassign $ap ri xa
+            if {$lo > 2 * $ri + 1 || $hi < 2 * $ri} { continue }
+            if {abs($x - $xa) < $w / 2.0 + 1.0} { return 1 }
+        }
     }
     foreach s $::straps {
         lassign $s xs lo2 hi2

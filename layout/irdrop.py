@@ -4,8 +4,8 @@ Runs an operating point of giasdc_ota alone (the ota bench's closed loop: each o
 the opposite input through 1 GH, vocm = vdd/2 through 1 kohm) on NETLIST, Magic's
 extraction with wire resistance (signoff extract on a copy of signoff/giasdc_ota.toml
 whose [[cell]] giasdc_ota has parasitics = "rc"), at ff: mos_ff, res_bcs, cap_bcs, 85 C,
-1.32 V, with ibn and ibp fed as the stage's giasdc_bias feeds them there (9.54 and
-9.32 uA: the stage's operating point at ff, iref 8 uA). Then reads every piece of vdd, vss
+1.32 V, with ibn fed as giasdc_bias feeds it (16 uA, its 8 uA reference
+times 2, with 20 Mohm beside it). Then reads every piece of vdd, vss
 and the outputs (NET__*) and prints, in mV:
   vss_rise_mv        the highest piece of vss above the port (the farthest sink unit)
   vss_m7_rise_mv     the same over the second-stage sinks' sources
@@ -16,7 +16,7 @@ and the outputs (NET__*) and prints, in mV:
   supply_ua          current from the vdd source (bias sources included)
 One ngspice run on one thread (about a minute). A failed run, a missing piece or an
 unread number prints "ERROR: ..." and exits 1.
-usage: python3 layout/irdrop.py NETLIST [--ibn 9.54u] [--ibp 9.32u]
+usage: python3 layout/irdrop.py NETLIST [--ibn 16u]
 """
 import os
 import re
@@ -40,13 +40,11 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 iibn vdd ibn {ibn}
 ribn vdd ibn 20meg
-iibp ibp vss {ibp}
-ribp ibp vss 20meg
 vcm vcm 0 {{vdd/2}}
 rvo vcm vocm 1k
 lfp von vip 1g
 lfn vop vin 1g
-xdut vip vin vop von vocm cmfb cmfb ibn ibp vdd vss giasdc_ota
+xdut vip vin vop von vocm cmfb cmfb ibn vdd vss giasdc_ota
 .control
 set num_threads=1
 op
@@ -84,7 +82,7 @@ def sources(netlist, model, gates, drains):
 
 
 def main(argv):
-    args = {"--ibn": "9.54u", "--ibp": "9.32u"}
+    args = {"--ibn": "16u"}
     pos = []
     it = iter(argv)
     for a in it:
@@ -99,7 +97,7 @@ def main(argv):
     with tempfile.TemporaryDirectory() as tmp:
         out = os.path.join(tmp, "op.txt")
         with open(os.path.join(tmp, "op.sp"), "w") as f:
-            f.write(DECK.format(m=MODELS, net=netlist, ibn=args["--ibn"], ibp=args["--ibp"], out=out))
+            f.write(DECK.format(m=MODELS, net=netlist, ibn=args["--ibn"], out=out))
         with open(os.path.join(tmp, ".spiceinit"), "w") as f:
             f.write(SPICEINIT.format(o=OSDI))
         r = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp, capture_output=True, text=True)
@@ -133,7 +131,7 @@ def main(argv):
         vss_p, vdd_p = pieces("vss"), pieces("vdd")
         if not vss_p or not vdd_p:
             raise KeyError("no pieces of vdd or vss")
-        m7 = at(sources(netlist, "sg13_lv_nmos", {"ibn"}, {"vop", "von"}))
+        m7 = at(sources(netlist, "sg13_lv_nmos", {"nbf"}, {"vop", "von"}))
         m6 = at(sources(netlist, "sg13_lv_pmos", {"o1n", "o1p"}, {"vop", "von"}))
         figs = {
             "vss_rise_mv": 1e3 * max(vss_p.values()),

@@ -19,8 +19,8 @@ resistor segment's body (a text on PolyRes at the point that the script writes t
 build/layout/giasdc_ota.bodies: Magic extracts a body as a node of its own, with wiring
 capacitance only, and the symmetry bench pairs it with its mirror by that name). The script
 places the kit's own Magic device generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos, rppd and
-rhigh with bar 0, cap_cmim, whose 30 um limit on a side the script lifts for the 50 um CLP:
-the deck allows 5625 um2 a MIM, MIM.g) and draws straight wires:
+rhigh with bar 0, cap_cmim, whose 30 um limit on a side the script lifts for the 42 um CBF
+and the 50 um CLP: the deck allows 5625 um2 a MIM, MIM.g) and draws straight wires:
 
 - every device is drawn as unit cells (a generator cell of nf fingers) placed left to right
   in rows, dummies at the row ends, each row centred on the core's vertical axis x = 0; a
@@ -42,7 +42,7 @@ the deck allows 5625 um2 a MIM, MIM.g) and draws straight wires:
   crosses;
 - supply: Metal2 (0.7 um) over every tap strip, joined to its Metal1 by Via1 all along; two
   Metal3 straps of 2 um across each well region (vss over the seven substrate rows, vdd over
-  the two n-well rows, both at x = +-19.95 um) with a Via2 array (5 cuts) onto each tap
+  the three n-well rows, both at x = +-24.9 um) with a Via2 array (5 cuts) onto each tap
   strip they cross; a 2 um Metal3 bar along the bottom edge (vss) and the top edge (vdd), on
   Via2 all along the outer tap strip; the tap strips of a well region are also joined by a tap
   ring with Metal1 rails at both ends;
@@ -56,36 +56,41 @@ Rows, bottom to top, and the matching in each (`DEV.K` in a pattern is unit or s
 
 | row | devices | arrangement |
 |---|---|---|
-| sink_a, sink_b | M7P, M7N (second-stage sinks, 10 units of 3 x 2/1 um each) | P N P N ... N in sink_a, N P N P ... P in sink_b: each row the mirror image of itself with P and N exchanged, the two rows together a common centroid; a dummy at each end |
-| tail | MT (6 units of 2 x 2/1 um), M23 (2 units of 2 x 2/1 um) and MBN; M13A, M13B (2 units of 2/1 um each); MK1, MK2 (1/8 um, one unit each) | -MT MT MT M23 MT MBN MT M23 MT MT -MT: the mirror's outputs interdigitated around its diode, dummies at the ends; M13A/M13B A B ... B A on both sides of the axis with dummies; MK1 and MK2 at the two ends of the row, mirror images of each other |
-| pair_b, pair_a | M1, M2 (input pair, 4 units of 4 x 3.75/1 um each); M11, M12 (fast CMFB pair, 4 units of 2 x 2.5/1 um each); M21, M22 (slow CMFB pair, 4 units of 2 x 5/1 um each) | M1 M2 \| M1 M2 over M2 M1 \| M2 M1 in the middle (each row its own mirror with M1 and M2 exchanged, the two rows a common centroid; the gap on the axis keeps the two halves' tracks apart), one-finger dummies at both ends; M11/M12 cross-quad split to both sides of it, M21/M22 cross-quad split to both sides outside those, so the three pairs share their centroid on the axis; a one-finger dummy at the outer end of each M11/M12 and M21/M22 group |
-| lp | CLP (50 x 50 um) in the middle; RLP (rhigh, 4 segments of 37.5 um), RDG (2 of 30 um), RCP, RCN (3 of 50 um each), RZP, RZN (3 um) beside it | half of RLP and of RDG on each side of CLP, RDG between two gaps (shield lines) and the rhigh group set apart from the rppd by a wider gap (its pSD and nSD must not merge with theirs); RZP and RCP's three segments on the left, RZN and RCN's mirrored on the right |
-| caps | CCP, CCMP, CCMN, CCN | Miller caps outside, CMFB caps inside, plate tabs mirrored |
-| second | M6P, M6N (4 units of 2 x 5/0.13 um each); MBP | M6P/M6N interdigitated in the middle with dummies; MBP at the left end with a dummy, two dummies at the right end to keep the row centred |
-| loads | M3, M4 (6 units of 1.5/0.5 um each); M14, M15 (4 units each) | M3/M4 interdigitated in the middle with dummies; M14/M15 A B A B on the left, B A B A on the right (common centroid on the axis), dummies outside |
+| sink_a, sink_b, sink_c | M7P, M7N (second-stage sinks, 40 fingers of 5/2 um each: 20 units of 2 fingers); M8 (their replica diode, 13 fingers of 5/2 um) | P N P N P N M8 M8 M8 P N P N P N in sink_a, the same with P and N exchanged in sink_c (2-finger units; the two rows together a common centroid); sink_b in the middle: eight of each device's units as four 4-finger cells, N P P N M8 P N N P, its own P and N centroids on the axis; M8 as three 2-finger cells in the middle of each outer row (one on the axis) and its odd finger on the axis of sink_b; a one-finger dummy at each end |
+| tail | MT (12 units of 8/1 um), MBN (2), M13A, M13B (4 each), M23 (2), MF1 (1); M11, M12, M21, M22 (one unit of 2 x 2.5/1 um each on each side) | M13A M13B M23 M13B M13A MT MT MT MBN MT MT MT on the left, MF1 on the axis, and the mirror image on the right: the diode MBN (gate ibn) among the mirrors' units (gates ibf), a common centroid; M13A's and M13B's units on each side around M23, so that their centroids meet; MF1 (the feed-forward's fixed current, one finger) on the axis, its drain (pf) facing its source (vss); dummies outside; the CMFB pairs' lower halves outside those, with a one-finger dummy at their outer ends |
+| pair | M1, M2 (input pair, 4 one-finger units of 20/2 um each); M11, M12, M21, M22 (the upper halves of their cross-quads); MK1, MK2 (1/8 um) | M1 M2 M2 M1 \| M2 M1 M1 M2 in the middle (the row its own mirror with M1 and M2 exchanged, a common centroid; the gap on the axis keeps the halves' tracks apart), dummies at both ends; M11/M12 and M21/M22 as in the tail row with the two devices exchanged (each pair a cross-quad over the two rows, its centroid on the axis); MK1 and MK2 at the two ends of the row |
+| lp | CLP (50 x 50 um) in the middle; beside it RA1, RA2 (rhigh, 6 segments of 50 um each), RCP, RCN (rhigh, 3 of 50 um each), RBF (rhigh, 4 of 37.5 um), RLP (rhigh, 4 of 37.5 um), RDGA, RDGB (rppd, 1/2 um each: RDG's two parallel halves), RZP, RZN (rppd, 3 um) | RLP's two ends (vcms, vcmsl) on the segments next to CLP, its inner nodes outside them; RBF outside RLP in the same way (its ends ibn and ibf facing each other across the axis); RCP and RA1's segments on the left, RCN and RA2's mirrored on the right; RDGA and RDGB, each with sa below and sb above, between two gaps (shield lines), which also set the rppd apart from the rhigh (their pSD and nSD must not merge); RZP and RZN at the ends |
+| caps | CBF (42 um) on the axis; CCP, CCN (14 um) under CCMP, CCMN (20 um) | CCP/CCMP \| CBF \| CCN/CCMN, plate tabs mirrored; CBF's tabs in both quarters |
+| second_a, second_b | M6P, M6N (34 fingers of 4.2/0.35 um each: in each row four cells of 4 fingers and one single finger, `P4`, `P1`); M3, M4 (4 units of 2 x 7/0.7 um each); M5 (5 units of 2 x 4.2/0.35 um); MF2, MF3 (2 units of 4/1 um each) | P1 P4 N4 N4 P4 M3 M4 MF2 M5 M5 M5 MF2 M3 M4 N4 P4 P4 N4 N1 in second_a, N1 N4 P4 P4 N4 M4 M3 MF3 M5 -M5 M5 MF3 M4 M3 P4 N4 N4 P4 P1 in second_b: each row its own mirror with P and N exchanged; the 4-finger cells of each row a common centroid by themselves, the single fingers of the two rows cancel (M6P's on the left in second_a, on the right in second_b); M3/M4 a common centroid over the two rows; M5 (M6's finger) in the middle, three units in second_a, two in second_b beside a dummy on the axis that keeps the two rows' cells one above the other; MF2 and MF3 one unit each side between M3/M4 and M5; a 2-finger dummy at each end |
+| cmfbp | CA1, CA2 (12 um); MXP, MXN (1/0.5 um); M6CP, M6CN (6 units of 2/0.5 um each); M26 (4 units), M15 (2), M25, M14, M24 (one each), all 2/0.5 um | CA1 and CA2 at the two ends, MXP and MXN inside them; M6CP's units on the left, M6CN's mirrored; M26 M15 M26 on each side; M25 M14 M24 in the middle, M14 on the axis, the mirror's diode M25 and its output M24 mirror images of each other beside it |
 
 ## Mirror symmetry, wires included
 
 The two halves are mirror images about the vertical axis, devices and wires: the P side
-(vop, o1n, vip, zp, CCP, RZP, RCP, MK1) on the left, the N side on the right. The script
-holds it by construction:
+(vop, o1n, vip, zp, CCP, CCMP, CA1, RZP, RCP, RA1, MK1, MXP, M6CP) on the left, the N side
+on the right. The script holds it by construction:
 
 - the list `twins` (section 3 of the script: vip/vin, vop/von, o1n/o1p, zp/zn) names the nets
   that are each other's mirror image; every other net is common to both halves (tail, ibn,
-  ibp, the CMFB's nets, vocm, vcms, vcmsl, vdd, vss). The script checks every pin of every
-  row: at -x on the same side of the same row there must be a pin of its twin net (a common
+  ibf, vcm1, nbf, pf, the CMFB's nets, vocm, vcms, vcmsl, vdd, vss). The script checks every pin
+  of every row: at -x on the same side of the same row there must be a pin of its twin net (a common
   net: of itself); a resistor segment's node takes as its twin the node that faces it
-  (RCP_k with RCN_k, RLP_1 with RLP_3); a twin net out of place stops the script. Common nets
-  may face other common nets, and do at four places, which the script counts and draws: the
-  ends of RDG (sa, sb) and of RLP (vcms, vcmsl), drawn across the axis; MBN on the axis (its
-  drain ibn, its source on vss); MBP beside a dummy (ibp against vdd). In each channel those
-  nets take the levels nearest the devices, so that their unmatched risers cross no track;
+  (RCP_k with RCN_k, RA1_k with RA2_k, RLP_1 with RLP_3); a twin net out of place stops the
+  script. Common nets may face other common nets, and do at six places, which the script
+  counts and draws: the ends of RBF (ibn, ibf) and of RLP (vcms, vcmsl), drawn across the
+  axis; M14 on the axis (its drain cmfb_o, its source on vdd); M25 and M24 beside it (drain
+  sd against drain so); M8's odd finger on the axis of sink_b (drain nbf, source vss); MF1
+  on the axis of the tail row (drain pf, source vss). RDG's two halves (RDGA, RDGB) face
+  each other end for end (sa against sa, sb against sb). In each channel those nets take the levels nearest the devices, so that
+  their unmatched risers cross no track, and a twin net's Metal3 column keeps 1 um (where
+  there is room) from those unmatched pins in every row it crosses: what it couples to
+  there has no image beside its twin's column;
 - tracks and columns are assigned for the left half only: a twin net's tracks and column lie
   in its half and its twin's are their mirror images; a common net's tracks either straddle
   the axis or come in mirrored pairs, its column on the axis or in a mirrored pair (joined by
   one straddling track). Every track, column, via and riser is drawn with its mirror image;
 - a twin pair whose devices sit in both halves (vop/von, o1n/o1p, vip/vin, from the
-  interdigitated and cross-coupled rows) is joined across the axis once, by two crossing
+  interdigitated rows and the cross-coupled MXP/MXN) is joined across the axis once, by two crossing
   tracks, each from a net's column to its twin's mirrored column, the pair between a vss or
   vdd shield track and the Metal2 over the tap strip, each 0.3 um away (the only wiring that
   is not its own mirror image; the shields leave it nothing but the twin and the well net as
@@ -94,7 +99,7 @@ holds it by construction:
   the CMFB's or the tail's nets (list `aggressors`), a well-net shield track runs between
   them, and their columns keep a column pitch apart where there is room;
 - `make layout` writes build/layout/giasdc_ota.twins: the list's pairs, the resistor nodes'
-  pairs and the resistor bodies' pairs (RDG_b1 with RDG_b2, ...), for the symmetry bench.
+  pairs and the resistor bodies' pairs (RDGA_b1 with RDGB_b1, ...), for the symmetry bench.
 
 benches/symmetry.py (bench `symmetry`, row `mirror_cap`) reads the extracted netlist's
 capacitors, sums them for each pair of nets, sets each pair against its mirror through the
@@ -103,101 +108,143 @@ with no mirror counts 100 %) and the pair that sets it. As run on signoff's extr
 
 | layout | mirror_cap_err_pct | pairs over 0.3 fF | worst pairs |
 |---|---|---|---|
-| before (commit 729e720, tracks packed left edge first, columns greedy) | 98.7 | 33, 21 of them over 10 % | von against an unnamed resistor body 4.57 fF, vop against it 0.06 fF; von-sa 0.12 fF against vop-sa 3.21 fF; o1n-vop 5.10 fF against o1p-von 0.76 fF |
-| routed for one half and mirrored (this script) | 0.31 | 44, none over 1 % | von-vdd 14.79 fF against vop-vdd 14.75 fF; vin-vss 13.51 against vip-vss 13.48 fF |
+| the review's core (commit 729e720, tracks packed left edge first, columns greedy) | 98.7 | 33, 21 of them over 10 % | von against an unnamed resistor body 4.57 fF, vop against it 0.06 fF; von-sa 0.12 fF against vop-sa 3.21 fF; o1n-vop 5.10 fF against o1p-von 0.76 fF |
+| routed for one half and mirrored, the previous circuit (commit 2271544) | 0.31 | 44, none over 1 % | von-vdd 14.79 fF against vop-vdd 14.75 fF; vin-vss 13.51 against vip-vss 13.48 fF |
+| the same script, the redesign's first netlist, RLP's ends at the rows' outer side (first cut) | 12.79 | 73 | o1n-vcmsl 0.386 fF against o1p-vcmsl 0.443 fF |
+| the redesign's first netlist, RLP's ends beside CLP (commit 92dac45) | 3.47 | 73, one over 2 % | o1n-vg5 0.808 fF against o1p-vg5 0.837 fF (RF5's two ends, vcm1 and vg5, are not each other's image); rcn_2-vss 0.946 against rcp_2-vss 0.934 fF, 1.3 % |
+| the previous netlist, first cut: CBF in place of CF5 on the caps row's axis, 120.6 x 253.1 um (commit df42712) | 9.47 | 81 | o1n-vcmsl 0.364 fF against o1p-vcmsl 0.403 fF |
+| the previous netlist, CA1/CA2 moved to the cmfbp row, 97.6 x 265.6 um (not committed) | 13.14 | 80 | o1n-vcmsl 0.279 fF against o1p-vcmsl 0.322 fF: o1n's Metal3 column (x = -27.0 um) ran over RLP.1 with its vcms end, o1p's mirror image over RLP.4 with its vcmsl end |
+| the same, twin nets' columns 1 um from the unmatched pins (commit ffb222c) | 2.35 | 82, two over 1 % | vin-cmfb_o 0.320 fF against vip-cmfb_o 0.313 fF; von-nbf 21.20 fF against vop-nbf 20.76 fF, 2.1 % |
+| the netlist with the feed-forward's fixed current (MF1 to MF3; M6 34 fingers, M5 10, M13A/B four units, RDG 2/2 um), 100.96 x 266.81 um (as drawn) | 2.42 | 81, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
 
-(The "before" row counts with the twin map vip/vin, vop/von, o1n/o1p, zp/zn and the resistor
-nodes unnamed.) Two attempts on the way: with the asymmetric common nets (sa, sb, vcms,
-vcmsl) on levels beyond the first-stage outputs, their risers crossed o1n's track on one side
-and o1p's on the other (o1n-sb 0.27 against o1p-sb 0.35 fF, 24 %); moved nearest the devices,
-the Metal1 risers of RDG's ends still coupled to RZP's long o1n riser 6 um away, 0.05 fF on
-one side only (14.7 %), until a shield line went into the gap between them. With one shield
-beside each crossing pair and nothing on the other side but the tap strip 0.4 um away,
-rcn_2-vss and rcp_2-vss differed by 19.5 %; the Metal2 over the tap strips is 0.7 um wide so
-that it lies 0.3 um from the outer track, as a shield does.
+(The first row counts with the twin map vip/vin, vop/von, o1n/o1p, zp/zn and the resistor
+nodes unnamed.) On the way to the previous circuit's 0.31 %: with the asymmetric common nets
+(sa, sb, vcms, vcmsl) on levels beyond the first-stage outputs, their risers crossed o1n's
+track on one side and o1p's on the other (24 %); moved nearest the devices, the Metal1 risers
+of RDG's ends still coupled to RZP's long o1n riser until a shield line went into the gap
+between them; the Metal2 over the tap strips is 0.7 um wide so that it lies 0.3 um from the
+outer track, as a shield does. For the redesign's first netlist the first cut had RLP's vcms
+and vcmsl ends on its outer segments, next to RF5 and the rhigh of the sense and averaging
+resistors: the vcmsl riser on the right only coupled to o1p's wiring there (12.8 %); with the
+two ends on the segments next to CLP and the inner nodes outside, 3.5 %. For the previous netlist
+the columns were reassigned as the rows changed, and o1n's came to lie over RLP's vcms end
+(and o1p's over its vcmsl end, 13.1 %); the script now keeps a twin net's column 1 um from
+every unmatched pin of the rows it crosses (o1n's column moved to x = -31.1 um), 2.35 %.
+With the feed-forward's fixed current, pf (MF1's drain in the tail row, MF2 and MF3 in the
+second-stage rows) gets a pair of Metal3 columns at x = +-3.5 um from the tail row up, past
+the input pair's columns (vip at -7.5, vin at -6.7 um and their images): vin-pf against
+vip-pf 1.8 %; RDG drawn as two parallel halves has no unmatched ends left; 2.42 % in all.
 
 ## Supply and output currents
 
-Currents at ff (1.32 V, 85 C, mos_ff, res_bcs): the stage's operating point (ngspice op of
-spice/giasdc.spice with benches/lib/stage.spice, schematic netlists, iref 8 uA): 864 uA from
-the supply, 837 uA of it through the OTA (M6P, M6N 315 uA each, M3 + M4 119 uA, M14 + M15
-78 uA, MBP 9 uA from vdd; M7P, M7N 315 uA each, MT 117 uA, M23 39 uA, M13A + M13B 39 uA,
-MBN 10 uA, MK1 + MK2 2 uA into vss). Each path is counted with all the current that can
-pass it (the grids share it in fact). Limits from the kit's tech LEF (DCCURRENTDENSITY
-AVERAGE): Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, Via1 and Via2 0.4 mA a cut.
+Currents at ff (1.32 V, 85 C, mos_ff, res_bcs, cap_bcs): an ngspice op of the OTA alone in the
+ota bench's DC loop (as benches/ota.sp, with ibn fed with 16 uA as giasdc_bias feeds the
+candidate circuit, 20 Mohm beside it, and no ibp; the schematic netlist that LVS compares
+against): 915 uA from the supply, 16 uA of it the ibn feed, 899 uA through the OTA (M6P, M6N
+242 uA each, M6CP, M6CN 59 uA each, M3 + M4 109 uA, M5 74 uA, MF2 + MF3 23 uA, M14 + M15 +
+M24 + M25 + M26 90 uA, MXP + MXN 3 uA from vdd; M7P, M7N 301 uA each, MT 111 uA, M8 86 uA,
+M13A + M13B 71 uA, M23 19 uA, MBN 16 uA, MF1 11 uA, MK1 + MK2 0.4 uA into vss). Each path is
+counted with all the current that can pass it (the grids share it in fact). Limits from the
+kit's tech LEF (DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, Via1 and
+Via2 0.4 mA a cut. Cut counts as Magic writes them into the GDS (Via2 of 0.19 um).
 
 | path | drawn | current at ff | limit | ratio |
 |---|---|---|---|---|
-| vdd, vss port to the edge bar, along the bar | Metal3, 2 um | 837 uA (419 uA each way from the port) | 4 mA | 0.21 |
-| edge bar to the outer tap strip | Via2, 193 cuts along the strip | 837 uA | 77 mA | 0.01 |
-| supply strap (each of two, each supply) | Metal3, 2 um, over all rows of its well | 837 uA | 4 mA | 0.21 |
-| strap to a tap strip | Via2 array, 5 cuts | 631 uA (M6 sources, on one strip) | 2.0 mA | 0.32 |
-| Metal2 over a tap strip (with its Metal1) | Metal2 0.7 um + Metal1 0.3 um | 316 uA (half of the M6 sources) | 1.4 + 0.3 mA | 0.19 |
-| tap strip Metal1 to its Metal2 | Via1, 193 cuts a strip | 631 uA | 77 mA | 0.01 |
-| M6 source riser (one a unit) | Metal1, 0.26 um | 79 uA | 0.26 mA | 0.30 |
-| M7 source riser (two a unit) | Metal1, 0.26 um | 16 uA | 0.26 mA | 0.06 |
-| vop, von: M6 drain riser (two a unit) and its via | Metal1 0.26 um, Via1 2 cuts | 39 uA | 0.26 mA, 0.8 mA | 0.15, 0.05 |
-| vop, von: M7 drain riser (two a unit) and its via | Metal1 0.26 um, Via1 2 cuts | 16 uA | 0.26 mA, 0.8 mA | 0.06, 0.02 |
-| vop, von: tracks, crossing tracks, columns | Metal2, Metal3, 0.7 um | 315 uA | 1.4 mA | 0.23 |
-| vop, von: track to column | Via2, 4 cuts | 315 uA | 1.6 mA | 0.20 |
-| tail: tracks, column, its Via2 | Metal2, Metal3 0.3 um; Via2 1 cut | 117 uA | 0.6 mA; 0.4 mA | 0.19; 0.29 |
+| vdd, vss port to the edge bar, along the bar | Metal3, 2 um | 915 uA (458 uA each way from the port) | 4 mA | 0.23 |
+| edge bar to the outer tap strip | Via2, 242 cuts along the strip | 915 uA | 97 mA | 0.01 |
+| supply strap (each of two, each supply) | Metal3, 2 um, over all rows of its well | 915 uA | 4 mA | 0.23 |
+| strap to a tap strip | Via2 array, 5 cuts (two arrays a strip) | 352 uA (the sources of second_a, which land on one strip: half of M6, half of M3 + M4, three fifths of M5, MF2) | 2.0 mA | 0.18 |
+| Metal2 over a tap strip (with its Metal1) | Metal2 0.7 um + Metal1 0.3 um | 352 uA | 1.4 + 0.3 mA | 0.21 |
+| tap strip Metal1 to its Metal2 | Via1, 242 cuts a strip | 352 uA | 97 mA | 0.004 |
+| M6 source riser (two a 4-finger cell, each for two fingers; one a single finger) | Metal1, 0.26 um | 14 uA | 0.26 mA | 0.05 |
+| M7 source riser (one for two fingers: one a 2-finger unit, two a 4-finger one) | Metal1, 0.26 um | 15 uA | 0.26 mA | 0.06 |
+| vop, von: M6 drain riser (three a 4-finger cell, the middle one for two fingers; one a single finger) and its via | Metal1 0.26 um, Via1 2 cuts | 14 uA | 0.26 mA, 0.8 mA | 0.05, 0.02 |
+| vop, von: M7 drain riser (at most two fingers: the middle one of a 4-finger unit) and its via | Metal1 0.26 um, Via1 2 cuts | 15 uA | 0.26 mA, 0.8 mA | 0.06, 0.02 |
+| vop, von: tracks, crossing tracks, columns | Metal2, Metal3, 0.7 um | 301 uA | 1.4 mA | 0.21 |
+| vop, von: track to column | Via2, 4 cuts | 301 uA | 1.6 mA | 0.19 |
+| tail: tracks, column, its Via2 | Metal2, Metal3 0.3 um; Via2 1 cut | 111 uA | 0.6 mA; 0.4 mA | 0.19; 0.28 |
+| nbf (M5 and MF3 into M8): tracks, column, its Via2 | Metal2, Metal3 0.3 um; Via2 1 cut | 86 uA | 0.6 mA; 0.4 mA | 0.14; 0.21 |
+| every other net (the most: cmfb_o, M12's drain current) | Metal2, Metal3 0.3 um; Via2 1 cut | 37 uA | 0.6 mA; 0.4 mA | 0.06; 0.09 |
 
-The output's current is 315 uA as an average; while slewing it is more for a while (up to
-5.4 mA in M6P with the input 0.2 V overdriven and the output held at vdd/2, an ngspice op of
-the schematic OTA at ff), a transient the average limits do not cover.
+The output's current is 301 uA as an average; while slewing it is more for a while, a
+transient the average limits do not cover (not simulated on this circuit).
 
-IR drop at ff, from one extraction with resistance (outside CI): `signoff extract` on a copy
-of signoff/giasdc_ota.toml with `[[cell]] name = "giasdc_ota"`, `parasitics = "rc"` (3642
-resistors, 930 capacitors), then `python3 layout/irdrop.py build/extracted/giasdc_ota.spice`
-(the ota bench's closed loop, ibn 9.54 uA and ibp 9.32 uA as the stage's bias gives them at
-ff; 850 uA from vdd), commit 2271544:
+IR drop at ff, from one extraction with resistance (outside CI): `signoff extract` with a copy
+of signoff/giasdc_ota.toml that adds `[[cell]] name = "giasdc_ota"`, `parasitics = "rc"`
+(5127 resistors, 1809 capacitors in the netlist), then `python3 layout/irdrop.py NETLIST`
+(the ota bench's closed loop, ibn 16 uA; 914 uA from vdd):
 
 | figure | mV |
 |---|---|
-| vss: port (bottom bar, middle) to the farthest sink unit's source (vss_m7_rise_mv) | 0.56 |
-| vdd: port (top bar, middle) to the farthest M6 source (vdd_m6_drop_mv) | 0.91 |
-| vop, von: M6 drains to M7 drains (the output current's path, inside the loop) | 4.3 |
+| vss: port (bottom bar, middle) to the farthest sink unit's source (vss_m7_rise_mv) | 0.57 |
+| vdd: port (top bar, middle) to the farthest M6 source (vdd_m6_drop_mv) | 0.64 |
+| vdd: port to the lowest piece of vdd (vdd_drop_mv) | 0.68 |
+| vop, von: M6 drains to M7 drains (the output current's path, inside the loop) | 5.5 |
 
 ## Size and what fills it
 
 From build/layout/giasdc_ota.gds as `make layout` writes it now:
 
-- core: 81.0 um x 176.0 um = 14257 um2 (signoff's giasdc_ota.area_um2), 12 % more than the
-  79.9 x 159.1 um (12715 um2) of the layout that the design review read;
-- low-pass cap CLP: 51.2 x 51.2 um of Metal5 plate, 2621 um2, 18.4 %;
-- CMFB caps CCMP, CCMN: 2 x 21.2 x 21.2 um, 899 um2, 6.3 %;
-- Miller caps CCP, CCN: 2 x 15.2 x 15.2 um, 462 um2, 3.2 %;
-- resistors (14 segments with their heads: 10 rppd, 4 rhigh): 669 um2, 4.7 %;
-- transistors (117 unit cells, dummies included): 1152 um2, 8.1 %;
-- the rest, about 59 %, is the routing channels, tap strips, tap rings, spacing, and the
-  room beside the shorter resistors of the lp row and the Miller caps.
+- core: 100.96 um x 266.81 um = 26937 um2 (signoff's giasdc_ota.area_um2), 3.9 % more than
+  the 97.6 x 265.6 um (25924 um2) of the drawing of the previous netlist (before MF1 to MF3),
+  7.5 % more than the 108.6 x 230.8 um (25069 um2) of the drawing of the redesign's first
+  netlist, and 89 % more than the 81.0 x 176.0 um (14257 um2) of the circuit before the
+  redesign;
+- caps: 6197 um2 of plate, 23.0 % (CLP 51.2 x 51.2 um, 2621 um2; CBF 43.2 um, 1866 um2;
+  CCMP, CCMN 2 x 21.2 um, 899 um2; CCP, CCN 2 x 15.2 um, 462 um2; CA1, CA2 2 x 13.2 um,
+  348 um2);
+- resistors (30 segments with their heads: 26 rhigh, 4 rppd): 1129 um2, 4.2 %;
+- transistors (177 unit cells, dummies included): 3346 um2, 12.4 %;
+- the rest, about 60 %, is the routing channels, tap strips, tap rings, spacing, and the
+  room beside the shorter devices of the wide rows.
 
-The 17 um of height come from the routing channels, 92 track levels of 0.6 um where the
-review's layout had 63: the 0.7 um outputs take two levels each (9 more), the three crossing
-pairs with their shields 11 (5 of them for the wide vop/von pair), the shields between the
-first-stage outputs and the CMFB and tail nets 6, the rest the mirrored packing; the edge
-bars add 1.6 um at each end. The lp row (76.2 um, the two shield gaps beside RDG) sets the
-width, 1.1 um more.
+(Cells' areas are their bounding boxes in the GDS, summed over the top cell's instances.)
+
+Rows, tap strip to tap strip: sink_a, sink_b, sink_c 10.9, 10.9, 13.9 um; tail 18.7; pair
+31.3; lp 64.5; caps 49.9; second_a, second_b 17.8, 16.0; cmfbp 27.7 um. The tail row (96.2
+um) sets the width now, 3.4 um more than the cmfbp row (92.8 um: CA1 and CA2 at its ends) and
+the pair row (92.3 um), which set it before. Against the drawing of the previous netlist: the
+tail row holds four more 8/1 um units (M13A and M13B at four each) and MF1 on its axis (+10.4
+um wide) and one more track below it; the second-stage rows take a fourth track above them
+(pf, the gates of MF2 and MF3; +0.6 um each) and, with M6 at 34 fingers, are 70.8 um wide in
+place of 72.7; the lp row is 0.6 um lower (one track less above it: RDG's middle node is
+gone). Not tried: MF1 on a sink row's axis (the tail row would still be about 94.1 um wide
+with M13A and M13B alone, and that sink row 3 um taller for MF1's 8 um finger), or on the
+pair row's axis (that row, 92.3 um, would grow by MF1 and a second gap).
+
+The drawing of the previous netlist against that of the first netlist: M7's 40 fingers a side need a third sink row (+10.9 um), M3/M4's 7 um
+fingers make the second-stage rows taller (+3.5 um together), CA1 and CA2 make the cmfbp row
+13.7 um taller, and the caps row, with CBF (43.2 um) alone between the CCP/CCMP stacks, 88.6
+um wide in place of 103.8. Tried on the way (script only, sizes as printed by it): CBF in
+place of CF5 with CA1 and CA2 beside the stacks (120.6 x 253.1 um, 30523 um2, the first cut
+that signoff passed); CBF stacked on CLP on the lp row's axis (101.0 x 293.7 um, 29663 um2:
+the lp row 110 um high for 50 um resistors); CLP between the stacks and CBF with CA1/CA2 in
+the lp row (113.2 x 260.6 um, 29494 um2). Not tried: CA1 stacked with CCP and CCMP (the
+middle plate's tabs have no way out of a three-cap stack as the script draws them; it would
+save about 5 um of height against the cmfbp row's 13.7).
 
 ## Changing the circuit
 
-The script has its tables near the top. `devices` lists each device once: name, type, W of
-one finger, L, fingers in one unit, number of units, nets (drain gate source; resistor ends;
-cap top and bottom plate). `rows` gives each row's well and its left-to-right pattern of
-unit names (`-DEV` a dummy, `-DEV:N` a dummy of N fingers, `DEV.K` unit K, for a resistor
-its segment K, `A/B` caps stacked, `|` a gap with a shield line). A device that becomes
-longer is a new L in its entry; a new count is a new number of units and the pattern that
-places them (the script stops with an error when a device's units and the patterns do not
-add up). A resistor (rppd or rhigh) is drawn as straight segments in series: its L is one
-segment, its units the number of segments; a segment longer than the tallest unit of its
-row makes the row taller. Section 3 of the script holds four lists:
+The script has its tables near the top. `devices` lists each device once: name, type, W of one
+finger, L, fingers in one unit, number of units, nets (drain gate source; resistor ends; cap
+top and bottom plate). `rows` gives each row's well and its left-to-right pattern of unit
+names (`-DEV` a dummy, `-DEV:N` a dummy of N fingers, `DEV:N` one cell of N fingers that takes
+N / nf of the device's units, `DEV.K` unit K, for a resistor its segment K, `A/B` caps
+stacked, `|` a gap with a shield line). A device that becomes longer is a new L in its entry;
+a new count is a new number of units and the pattern that places them (the script stops with
+an error when a device's units and the patterns do not add up). A resistor (rppd or rhigh) is
+drawn as straight segments in series: its L is one segment, its units the number of segments;
+a segment longer than the tallest unit of its row makes the row taller. A resistor split into
+parallel halves is two entries of half its width (RDGA and RDGB for RDG): netgen adds the
+widths of parallel resistors of one length. Section 3 of the
+script holds four lists:
 
 - `twins`: every pair of nets that are mirror images, P half first (vip vin, vop von, o1n
   o1p, zp zn today); a new pair of twin nets (a new differential node, ...) is added here,
   and the bench takes it from build/layout/giasdc_ota.twins;
 - `wide`: the nets that carry the output current (vop von);
 - `shielded` and `aggressors`: the first-stage outputs, and the CMFB's and the tail's nets
-  (patterns allowed, RDG_* for a resistor's nodes).
+  (patterns allowed, RLP_* for a resistor's nodes).
 
 Each row must be its own mirror image with P and N exchanged: a P device faces its N twin
 (M1 faces M2, M7P M7N, RCP's segment K RCN's segment K), a common device faces itself, and
@@ -206,53 +253,63 @@ says so). The script stops with the pin that faces the wrong net. Track, column 
 heights follow from the tables; the core's size, each row's width, the crossings, the
 straps and each column are printed at the end of the run.
 
+A common resistor split across the axis in series (RBF, RLP) has its two ends facing each
+other, two different nets: put them where nothing of the halves' twin nets runs beside them
+(RLP's ends on the segments next to CLP: `RLP.2 RLP.1 | CLP | RLP.4 RLP.3`) and check the
+bench's worst pair after the change. A short one, where two series segments would add two
+heads (rppd's ends are about 35 ohm um / w each: 35 ohm against the 294 ohm of RDG's one
+square), is better split in parallel halves, each end facing itself (RDGA, RDGB; 293.5 ohm
+from the kit's model against 294.2 ohm whole). A single common device goes on the axis (M8,
+M5, M14, MF1, CBF, CLP here; one a row; a device of an odd number of fingers keeps one
+finger there, as M8 in sink_b) or beside it as a mirrored pair of matched devices (M25 and
+M24, MF2, MF3).
+
 ## Checks, as run
 
-`signoff run signoff/giasdc_ota.toml` at commit 2271544 (configuration of kind analog for
-this block alone, the netlist of the two-path CMFB schematic): DRC with the kit's KLayout
-deck: no violation; LVS (Magic extraction, netgen): circuits match uniquely (44 devices and
-22 nets after merging); rows ota_a0 and mirror_cap met; the planted fault
-tests/faults/layout_pair_gates_swapped.patch (input pair gates exchanged in the device table)
-is caught by lvs. SIGNOFF PASS.
+`signoff run signoff/giasdc_ota.toml -j 2` (configuration of kind analog for this block alone),
+with build/netlist/giasdc_ota.spice, after `make netlist`, replaced by the candidate's
+giasdc_ota subcircuit in the form of the schematic's netlist (xschem/ still holds the
+product's core; the redrawn schematic is to follow): DRC with the kit's KLayout deck: no
+violation; LVS (Magic extraction, netgen): 50 devices and 10 ports match uniquely; mirror_cap
+2.42 %, met; the planted fault tests/faults/layout_pair_gates_swapped.patch (input pair gates
+exchanged in the device table) is caught by lvs. The row ota_a0 gave no value, so the run's
+verdict was FAIL on that row alone: benches/ota.sp still wires the product's ibp port
+(eleven nodes on the candidate's ten ports; ngspice: "Too many parameters for subcircuit type
+giasdc_ota"). The bench follows the adopted core.
 
-benches/ota.sp (the OTA alone, 1 pF of cap_cmim on each output, loop closed at DC by 1 GH),
-on the extracted layout (signoff's run of the row; in brackets the review's layout, commit
-729e720) and on the schematic's netlist (the same decks, ngspice alone):
+The layout half of tests/faults/circuit_pair_m1_narrow.patch (M1 at 4 units of 5/2 um, its
+fingers in their places) was applied in a copy: `make layout` draws it, DRC is clean, and LVS
+matches a netlist with M1 at w=20u and fails against the unpatched one (W=80 against 20). Its
+schematic hunk applies to the redrawn schematic of the record
+(docs/records/core_candidate/schematics.diff), where M1's line is as the candidate's, and
+xschem then netlists M1 at w=20u; its context lines are that record's and are to be re-cut
+against the adopted schematic.
+
+benches/ota.sp (the OTA alone, 1 pF of cap_cmim on each output, loop closed at DC by 1 GH)
+feeds ibn with 8 uA and sinks ibp; the candidate has no ibp, and its MBN has two units and
+takes 16 uA. With a copy of the bench (ibn 16 uA, no ibp) in a copy of the configuration, on
+the extracted layout (signoff's run of the row) and on the schematic's netlist (`signoff sim
+--schematic`; tt and ff only):
 
 | corner | a0_db extracted | gbw_mhz extracted | pm_deg extracted | vocm_err_mv extracted | a0_db / gbw_mhz / pm_deg / vocm_err_mv schematic |
 |---|---|---|---|---|---|
-| tt 1.2 V 27 C | 46.9 | 253 (257) | 36.1 (37.3) | 3.4 | 46.9 / 287 / 43.1 / 3.4 |
-| ss 1.08 V 0 C | 46.4 | 238 (242) | 39.4 (40.6) | 2.6 | 46.4 / 268 / 46.5 / 2.6 |
-| ff 1.32 V 85 C | 46.6 | 252 (257) | 33.1 (34.2) | 5.2 | 46.6 / 289 / 39.7 / 5.2 |
+| tt 1.2 V 27 C | 61.6 | 153 | 3.5 | -1.6 | 61.6 / 181 / 3.5 / -1.6 |
+| ss 1.08 V 0 C | 61.1 | 139 | 5.9 | -1.1 | not run |
+| ff 1.32 V 85 C | 61.5 | 159 | 0.6 | -2.2 | 61.5 / 190 / -0.1 / -2.2 |
 
-The row ota_a0 asks a0_db >= 44 dB of the extracted layout at every corner (worst 46.4 dB at
-ss). The plan's budget (A0 >= 60 dB, GBW >= 500 MHz) is not reached by the present circuit,
-on the schematic as on the layout.
-
-The layout loses about 12 % of GBW and 7 degrees of phase margin against the schematic. The
-extracted netlist differs from the schematic's by its wiring capacitance (Magic, capacitance
-only: 1006 fF in all, 817 fF before the mirrored routing; the most on the outputs vop and von,
-117 fF each (90 and 92 fF before: the 0.7 um tracks and columns, the crossing pair), on the
-CMFB nodes dd and cmfb_o, 92 and 88 fF, and on the first-stage outputs o1n and o1p, 90 fF each
-(69 and 66 fF before: the shield tracks beside them and their crossing pair); o1n-tail is
-3.2 fF (10.3 and 7.2 fF before), o1n-vop 2.3 fF (5.1 and 0.8 fF before)) and by the junction
-areas of the drawn fingers. The schematic names the finger counts that are drawn (M1/M2 16
-fingers, M11/M12 and M21/M22 8, M6P/M6N 8), so the operating points agree: the output
-common-mode error is the same on both to 0.01 mV.
+The row ota_a0 asks a0_db >= 44 dB of the extracted layout at every corner. The phase margin
+that this bench prints (for a unity-gain loop around the 1 pF loads) is a few degrees on the
+schematic as on the layout: it belongs to the circuit in this bench, not to the drawing; the
+stage closes its loop otherwise and has its own stability rows, which were not rerun. The
+layout loses 15 to 16 % of GBW against the schematic: Magic's wiring capacitance, 2059 fF in
+all, the most on vss (995 fF), vdd (355 fF), nbf (338 fF: M5 and M8 across the core, the
+sinks over three rows), vop and von (245 fF each), o1n and o1p (166 fF each), sd (138 fF),
+ibf (134 fF), dd (132 fF), so (128 fF), cmfb_o (116 fF) and vcm1 (107 fF); pf 46 fF.
 
 ## In the stage
 
 signoff/giasdc.toml simulates the stage with this core extracted: `make extracted` takes
-signoff's own extraction (`signoff extract signoff/giasdc_ota.toml giasdc_ota`, Magic,
-capacitance) and merges its parallel unit transistors into instances with m
-(layout/merge_units.py: 225 transistors, 41 of them rail-tied dummies, become 22; every
-wiring capacitor stays), which cuts the stage's transients to about the schematic's time
-(design-notes.md, note 15, with the comparison against the unmerged netlist). signoff run
-matches that netlist against the schematic before it simulates it.
-
-The stage's stability bench on this core and on the review's (`signoff sim signoff/giasdc.toml
-stab --corner ff`, 0 and 85 C, each with its own `make extracted`): pm_dm 93.9 deg (94.6
-before), pm_cm 50.7 deg at 0 C (51.0 before), against the rows' 55 and 45 deg and the project
-row pm_cm_50's 50 deg: the extra wiring capacitance takes 0.3 deg of pm_cm. At tt and ss on
-this core only: pm_dm 96.0 and 99.1 deg, pm_cm 52.6 and 54.4 deg (worst of 0 and 85 C). The
-stage's other benches were not rerun on this layout.
+signoff's own extraction and merges its parallel unit transistors into instances with m
+(layout/merge_units.py, on signoff's extraction of this layout: 313 transistors, dummies
+included, become 33). The stage's benches were not rerun on this layout: the stage's schematic
+still holds the product's core, with its ibp port, until the candidate is adopted.
