@@ -70,8 +70,15 @@ set topcell giasdc_ota
 #     M3/M4 and M5; MK1, MK2 (1/8), MXP, MXN, M14, M24, M25 (one finger each), M15 (2),
 #     M26 (4), M6CP, M6CN (6 each): the schematic's units;
 #   RA1, RA2 (rhigh, 300 um): 6 segments of 50 um; RCP, RCN (rhigh, 150 um) 3 of 50 um;
-#     RLP and RBF (rhigh, 150 um each) 4 of 37.5 um: no longer than the low-pass cap CLP
-#     they stand beside; RDG (rppd 2/2 um, one square) as two parallel halves of 1/2 um,
+#     RLP, RLR and RBF (rhigh, 150 um each) 4 of 37.5 um: shorter than RA1's and RCP's 50 um
+#     segments, which set the row's height; RLP (vcms to vcmsl) and its twin RLR (vocm to
+#     vocml), the low-pass on each gate of the slow path's pair, a mirrored pair on the two
+#     sides of CLP (35.4 um, between vcmsl and vocml), RLP left, RLR right, each with its
+#     far end (vcmsl, vocml) on the segment next to CLP and a shield line (|) on each side of
+#     its two middle segments: the middle node (RLP_2, facing RLR_2) then has no resistor end
+#     beside it (vcms on the left, vocm in its image on the right: no mirror images of each
+#     other for the symmetry bench, which pairs RLP_2 with RLR_2 and each common net with
+#     itself); RDG (rppd 2/2 um, one square) as two parallel halves of 1/2 um,
 #     RDGA left and RDGB right (netgen adds parallel widths at equal length), each with sa
 #     below and sb above, so each end faces itself across the axis (two segments of 2/1 um
 #     in series would add two heads, 35 ohm against 294); caps as in the schematic (CBF 42 um
@@ -93,7 +100,7 @@ set devices {
     M11   nmos 2.5  1    2 4  {dd vcms sa}
     M12   nmos 2.5  1    2 4  {cmfb_o vocm sb}
     M21   nmos 2.5  1    2 4  {so vcmsl sc}
-    M22   nmos 2.5  1    2 4  {sd vocm sc}
+    M22   nmos 2.5  1    2 4  {sd vocml sc}
     M3    pmos 7    0.7  2 4  {o1n vcm1 vdd}
     M4    pmos 7    0.7  2 4  {o1p vcm1 vdd}
     M6P   pmos 4.2  0.35 1 34 {vop o1n vdd}
@@ -121,6 +128,7 @@ set devices {
     RCN   rhigh 0.5 50   1 3  {von vcms}
     RBF   rhigh 0.5 37.5 1 4  {ibn ibf}
     RLP   rhigh 0.5 37.5 1 4  {vcms vcmsl}
+    RLR   rhigh 0.5 37.5 1 4  {vocm vocml}
     CA1   cmim 12   12   - -  {o1n vcm1}
     CA2   cmim 12   12   - -  {o1p vcm1}
     CCP   cmim 14   14   - -  {zp vop}
@@ -128,7 +136,7 @@ set devices {
     CCMP  cmim 20   20   - -  {vop vcms}
     CCMN  cmim 20   20   - -  {von vcms}
     CBF   cmim 42   42   - -  {ibf vss}
-    CLP   cmim 50   50   - -  {vcmsl vss}
+    CLP   cmim 35.4 35.4 - -  {vcmsl vocml}
 }
 
 # ------------------------------------------------------------------------------------------
@@ -152,7 +160,7 @@ set rows [list \
     [list sink_c n {-M7P:1 M7N M7P M7N M7P M7N M7P M8:2 M8:2 M8:2 M7N M7P M7N M7P M7N M7P -M7P:1}] \
     [list tail   n {-M21:1 M21 M22 | -M11:1 M11 M12 | -MT M13A M13B M23 M13B M13A MT MT MT MBN MT MT MT MF1 MT MT MT MBN MT MT MT M13A M13B M23 M13B M13A -MT | M12 M11 -M11:1 | M22 M21 -M21:1}] \
     [list pair   n {MK1 | -M21:1 M22 M21 | -M11:1 M12 M11 | -M1 M1 M2 M2 M1 | M2 M1 M1 M2 -M1 | M11 M12 -M11:1 | M21 M22 -M21:1 | MK2}] \
-    [list lp     n {RZP | RDGA | RA1 RA1 RA1 RA1 RA1 RA1 RCP RCP RCP RBF.2 RBF.1 RLP.2 RLP.1 | CLP | RLP.4 RLP.3 RBF.4 RBF.3 RCN.3 RCN.2 RCN.1 RA2.6 RA2.5 RA2.4 RA2.3 RA2.2 RA2.1 | RDGB | RZN}] \
+    [list lp     n {RZP | RDGA | RA1 RA1 RA1 RA1 RA1 RA1 RCP RCP RCP RBF.2 RBF.1 RLP.1 | RLP.2 RLP.3 | RLP.4 | CLP | RLR.4 | RLR.3 RLR.2 | RLR.1 RBF.4 RBF.3 RCN.3 RCN.2 RCN.1 RA2.6 RA2.5 RA2.4 RA2.3 RA2.2 RA2.1 | RDGB | RZN}] \
     [list caps n {CCP/CCMP | CBF | CCN/CCMN}] \
     [list second_a p {-M6P:2 M6P M6P:4 M6N:4 M6N:4 M6P:4 M3 M4 MF2 M5 M5 M5 MF2 M3 M4 M6N:4 M6P:4 M6P:4 M6N:4 M6N -M6P:2}] \
     [list second_b p {-M6P:2 M6N M6N:4 M6P:4 M6P:4 M6N:4 M4 M3 MF3 M5 -M5 M5 MF3 M4 M3 M6P:4 M6N:4 M6N:4 M6P:4 M6P -M6P:2}] \
@@ -175,7 +183,7 @@ set ports {vip vin vop von vocm cmfb_o cmfb_i ibn vdd vss}
 set twins      {vip vin  vop von  o1n o1p  zp zn}
 set wide       {vop von}
 set shielded   {o1n o1p}
-set aggressors {tail cmfb_o cmfb_i dd sa sb sc so sd vcms vcmsl vocm RLP_*}
+set aggressors {tail cmfb_o cmfb_i dd sa sb sc so sd vcms vcmsl vocm vocml RLP_* RLR_*}
 
 # ------------------------------------------------------------------------------------------
 # 4. Dimensions (um)

@@ -20,7 +20,7 @@ build/layout/giasdc_ota.bodies: Magic extracts a body as a node of its own, with
 capacitance only, and the symmetry bench pairs it with its mirror by that name). The script
 places the kit's own Magic device generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos, rppd and
 rhigh with bar 0, cap_cmim, whose 30 um limit on a side the script lifts for the 42 um CBF
-and the 50 um CLP: the deck allows 5625 um2 a MIM, MIM.g) and draws straight wires:
+and the 35.4 um CLP: the deck allows 5625 um2 a MIM, MIM.g) and draws straight wires:
 
 - every device is drawn as unit cells (a generator cell of nf fingers) placed left to right
   in rows, dummies at the row ends, each row centred on the core's vertical axis x = 0; a
@@ -35,7 +35,7 @@ and the 50 um CLP: the deck allows 5625 um2 a MIM, MIM.g) and draws straight wir
   more than one channel of its half, a port, or a net whose devices sit in both halves gets a
   Metal3 column, with Via2 on each of its tracks; cap plates reach their tracks through
   Via4/Via3/Via2 stacks (the top plate first through TopMetal1 and TopVia1), and a plate on
-  the well net (CLP's bottom plate, vss) reaches the tap strip through the same stack and a
+  the well net (CBF's bottom plate, vss) reaches the tap strip through the same stack and a
   Via1;
 - each gap between groups of a row (`|` in the rows table) holds a well-net Metal1 line from
   tap strip to tap strip, a shield between the groups' risers, tied to the shield tracks it
@@ -59,7 +59,7 @@ Rows, bottom to top, and the matching in each (`DEV.K` in a pattern is unit or s
 | sink_a, sink_b, sink_c | M7P, M7N (second-stage sinks, 40 fingers of 5/2 um each: 20 units of 2 fingers); M8 (their replica diode, 13 fingers of 5/2 um) | P N P N P N M8 M8 M8 P N P N P N in sink_a, the same with P and N exchanged in sink_c (2-finger units; the two rows together a common centroid); sink_b in the middle: eight of each device's units as four 4-finger cells, N P P N M8 P N N P, its own P and N centroids on the axis; M8 as three 2-finger cells in the middle of each outer row (one on the axis) and its odd finger on the axis of sink_b; a one-finger dummy at each end |
 | tail | MT (12 units of 8/1 um), MBN (2), M13A, M13B (4 each), M23 (2), MF1 (1); M11, M12, M21, M22 (one unit of 2 x 2.5/1 um each on each side) | M13A M13B M23 M13B M13A MT MT MT MBN MT MT MT on the left, MF1 on the axis, and the mirror image on the right: the diode MBN (gate ibn) among the mirrors' units (gates ibf), a common centroid; M13A's and M13B's units on each side around M23, so that their centroids meet; MF1 (the feed-forward's fixed current, one finger) on the axis, its drain (pf) facing its source (vss); dummies outside; the CMFB pairs' lower halves outside those, with a one-finger dummy at their outer ends |
 | pair | M1, M2 (input pair, 4 one-finger units of 20/2 um each); M11, M12, M21, M22 (the upper halves of their cross-quads); MK1, MK2 (1/8 um) | M1 M2 M2 M1 \| M2 M1 M1 M2 in the middle (the row its own mirror with M1 and M2 exchanged, a common centroid; the gap on the axis keeps the halves' tracks apart), dummies at both ends; M11/M12 and M21/M22 as in the tail row with the two devices exchanged (each pair a cross-quad over the two rows, its centroid on the axis); MK1 and MK2 at the two ends of the row |
-| lp | CLP (50 x 50 um) in the middle; beside it RA1, RA2 (rhigh, 6 segments of 50 um each), RCP, RCN (rhigh, 3 of 50 um each), RBF (rhigh, 4 of 37.5 um), RLP (rhigh, 4 of 37.5 um), RDGA, RDGB (rppd, 1/2 um each: RDG's two parallel halves), RZP, RZN (rppd, 3 um) | RLP's two ends (vcms, vcmsl) on the segments next to CLP, its inner nodes outside them; RBF outside RLP in the same way (its ends ibn and ibf facing each other across the axis); RCP and RA1's segments on the left, RCN and RA2's mirrored on the right; RDGA and RDGB, each with sa below and sb above, between two gaps (shield lines), which also set the rppd apart from the rhigh (their pSD and nSD must not merge); RZP and RZN at the ends |
+| lp | CLP (35.4 x 35.4 um, vcmsl to vocml) in the middle; beside it RA1, RA2 (rhigh, 6 segments of 50 um each), RCP, RCN (rhigh, 3 of 50 um each), RBF (rhigh, 4 of 37.5 um), RLP, RLR (rhigh, 4 of 37.5 um each), RDGA, RDGB (rppd, 1/2 um each: RDG's two parallel halves), RZP, RZN (rppd, 3 um) | RLP (vcms to vcmsl) left of CLP and its twin RLR (vocm to vocml) right of it, mirror images, `RLP.1 \| RLP.2 RLP.3 \| RLP.4 \| CLP \| RLR.4 \| RLR.3 RLR.2 \| RLR.1`: each one's far end (vcmsl, vocml) on the segment next to CLP, its near end (vcms, vocm) on the outer one, a shield line on each side of the two middle segments; RBF outside them, split across the axis (its ends ibn and ibf facing each other); RCP and RA1's segments on the left, RCN and RA2's mirrored on the right; RDGA and RDGB, each with sa below and sb above, between two gaps (shield lines), which also set the rppd apart from the rhigh (their pSD and nSD must not merge); RZP and RZN at the ends |
 | caps | CBF (42 um) on the axis; CCP, CCN (14 um) under CCMP, CCMN (20 um) | CCP/CCMP \| CBF \| CCN/CCMN, plate tabs mirrored; CBF's tabs in both quarters |
 | second_a, second_b | M6P, M6N (34 fingers of 4.2/0.35 um each: in each row four cells of 4 fingers and one single finger, `P4`, `P1`); M3, M4 (4 units of 2 x 7/0.7 um each); M5 (5 units of 2 x 4.2/0.35 um); MF2, MF3 (2 units of 4/1 um each) | P1 P4 N4 N4 P4 M3 M4 MF2 M5 M5 M5 MF2 M3 M4 N4 P4 P4 N4 N1 in second_a, N1 N4 P4 P4 N4 M4 M3 MF3 M5 -M5 M5 MF3 M4 M3 P4 N4 N4 P4 P1 in second_b: each row its own mirror with P and N exchanged; the 4-finger cells of each row a common centroid by themselves, the single fingers of the two rows cancel (M6P's on the left in second_a, on the right in second_b); M3/M4 a common centroid over the two rows; M5 (M6's finger) in the middle, three units in second_a, two in second_b beside a dummy on the axis that keeps the two rows' cells one above the other; MF2 and MF3 one unit each side between M3/M4 and M5; a 2-finger dummy at each end |
 | cmfbp | CA1, CA2 (12 um); MXP, MXN (1/0.5 um); M6CP, M6CN (6 units of 2/0.5 um each); M26 (4 units), M15 (2), M25, M14, M24 (one each), all 2/0.5 um | CA1 and CA2 at the two ends, MXP and MXN inside them; M6CP's units on the left, M6CN's mirrored; M26 M15 M26 on each side; M25 M14 M24 in the middle, M14 on the axis, the mirror's diode M25 and its output M24 mirror images of each other beside it |
@@ -72,13 +72,13 @@ on the right. The script holds it by construction:
 
 - the list `twins` (section 3 of the script: vip/vin, vop/von, o1n/o1p, zp/zn) names the nets
   that are each other's mirror image; every other net is common to both halves (tail, ibn,
-  ibf, vcm1, nbf, pf, the CMFB's nets, vocm, vcms, vcmsl, vdd, vss). The script checks every pin
+  ibf, vcm1, nbf, pf, the CMFB's nets, vocm, vcms, vcmsl, vocml, vdd, vss). The script checks every pin
   of every row: at -x on the same side of the same row there must be a pin of its twin net (a common
   net: of itself); a resistor segment's node takes as its twin the node that faces it
-  (RCP_k with RCN_k, RA1_k with RA2_k, RLP_1 with RLP_3); a twin net out of place stops the
-  script. Common nets may face other common nets, and do at six places, which the script
-  counts and draws: the ends of RBF (ibn, ibf) and of RLP (vcms, vcmsl), drawn across the
-  axis; M14 on the axis (its drain cmfb_o, its source on vdd); M25 and M24 beside it (drain
+  (RCP_k with RCN_k, RA1_k with RA2_k, RLP_k with RLR_k, RBF_1 with RBF_3); a twin net out of place stops the
+  script. Common nets may face other common nets, and do at seven places, which the script
+  counts and draws: the ends of RBF (ibn, ibf), drawn across the axis; the ends of RLP and
+  RLR (vcms against vocm, vcmsl against vocml), a mirrored pair of two resistors; M14 on the axis (its drain cmfb_o, its source on vdd); M25 and M24 beside it (drain
   sd against drain so); M8's odd finger on the axis of sink_b (drain nbf, source vss); MF1
   on the axis of the tail row (drain pf, source vss). RDG's two halves (RDGA, RDGB) face
   each other end for end (sa against sa, sb against sb). In each channel those nets take the levels nearest the devices, so that
@@ -115,7 +115,9 @@ with no mirror counts 100 %) and the pair that sets it. As run on signoff's extr
 | the previous netlist, first cut: CBF in place of CF5 on the caps row's axis, 120.6 x 253.1 um (commit df42712) | 9.47 | 81 | o1n-vcmsl 0.364 fF against o1p-vcmsl 0.403 fF |
 | the previous netlist, CA1/CA2 moved to the cmfbp row, 97.6 x 265.6 um (not committed) | 13.14 | 80 | o1n-vcmsl 0.279 fF against o1p-vcmsl 0.322 fF: o1n's Metal3 column (x = -27.0 um) ran over RLP.1 with its vcms end, o1p's mirror image over RLP.4 with its vcmsl end |
 | the same, twin nets' columns 1 um from the unmatched pins (commit ffb222c) | 2.35 | 82, two over 1 % | vin-cmfb_o 0.320 fF against vip-cmfb_o 0.313 fF; von-nbf 21.20 fF against vop-nbf 20.76 fF, 2.1 % |
-| the netlist with the feed-forward's fixed current (MF1 to MF3; M6 34 fingers, M5 10, M13A/B four units, RDG 2/2 um), 100.96 x 266.81 um (as drawn) | 2.42 | 81, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
+| the netlist with the feed-forward's fixed current (MF1 to MF3; M6 34 fingers, M5 10, M13A/B four units, RDG 2/2 um), 100.96 x 266.81 um (commit 668be75) | 2.42 | 81, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
+| the netlist with the slow path's second resistor (RLR, vocm to vocml; CLP 35.4 um between vcmsl and vocml; M22 on vocml), first cut: RLP's four segments side by side left of CLP, RLR's their mirror image (not committed) | 99.22 | 87 | rlp_2-vocm 0.003 fF against rlr_2-vocm 0.345 fF; rlp_2-vcms 0.395 fF against rlr_2-vcms 0.005 fF: each middle node's riser beside its own resistor's near end |
+| the same, a shield line on each side of each resistor's two middle segments, 100.96 x 265.07 um (as drawn) | 2.42 | 85, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
 
 (The first row counts with the twin map vip/vin, vop/von, o1n/o1p, zp/zn and the resistor
 nodes unnamed.) On the way to the previous circuit's 0.31 %: with the asymmetric common nets
@@ -134,6 +136,18 @@ With the feed-forward's fixed current, pf (MF1's drain in the tail row, MF2 and 
 second-stage rows) gets a pair of Metal3 columns at x = +-3.5 um from the tail row up, past
 the input pair's columns (vip at -7.5, vin at -6.7 um and their images): vin-pf against
 vip-pf 1.8 %; RDG drawn as two parallel halves has no unmatched ends left; 2.42 % in all.
+RLP and its twin RLR are drawn as a mirrored pair of two resistors, RLP left of CLP and RLR
+right of it, so that the script pairs their nodes (RLP_k with RLR_k, written to the twin map),
+while their ends are common nets that face other common nets (vcms against vocm, vcmsl against
+vocml). The bench sets each common net against itself: in the first cut the middle node
+RLP_2 had its riser beside RLP.1's vcms end (0.395 fF), and its image RLR_2 beside RLR.1's
+vocm end, with no vcms there (0.005 fF): 99.2 %. With a shield line (a `|` gap) on each side
+of the two middle segments, the middle nodes see no resistor end; every pair with a node or
+body of RLP then differs from its RLR image by 0.02 fF at most (rlp_b4-vocml 0.070 fF against
+rlr_b4-vocml 0.087 fF), and the worst pair is the previous drawing's, 2.42 %. As a pair of
+resistors the two are mirror images but for what is common to both halves: the vcmsl track
+of CLP's top plate, above the row, runs over both (rlp_1-vcmsl and rlr_1-vcmsl 0.383 fF each,
+rlr_1-vocml none), against CLP's 1.9 pF.
 
 ## Supply and output currents
 
@@ -146,7 +160,10 @@ M24 + M25 + M26 90 uA, MXP + MXN 3 uA from vdd; M7P, M7N 301 uA each, MT 111 uA,
 M13A + M13B 71 uA, M23 19 uA, MBN 16 uA, MF1 11 uA, MK1 + MK2 0.4 uA into vss). Each path is
 counted with all the current that can pass it (the grids share it in fact). Limits from the
 kit's tech LEF (DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, Via1 and
-Via2 0.4 mA a cut. Cut counts as Magic writes them into the GDS (Via2 of 0.19 um).
+Via2 0.4 mA a cut. Cut counts as Magic writes them into the GDS (Via2 of 0.19 um). That op
+was run on the netlist before RLR; RLR and CLP carry no DC current (vocml sits on vocm, as
+vcmsl on vcms), so the currents are those of the present netlist too (not rerun on the
+schematic; the IR-drop run below, on this drawing's extraction, draws 913.9 uA from vdd).
 
 | path | drawn | current at ff | limit | ratio |
 |---|---|---|---|---|
@@ -171,8 +188,9 @@ transient the average limits do not cover (not simulated on this circuit).
 
 IR drop at ff, from one extraction with resistance (outside CI): `signoff extract` with a copy
 of signoff/giasdc_ota.toml that adds `[[cell]] name = "giasdc_ota"`, `parasitics = "rc"`
-(5127 resistors, 1809 capacitors in the netlist), then `python3 layout/irdrop.py NETLIST`
-(the ota bench's closed loop, ibn 16 uA; 914 uA from vdd):
+(of this drawing: 5201 resistor and 2054 capacitor lines in the netlist), then `python3
+layout/irdrop.py NETLIST` (the ota bench's closed loop, ibn 16 uA; 913.9 uA from vdd; the
+four figures round as they did on the drawing before RLR):
 
 | figure | mV |
 |---|---|
@@ -185,25 +203,31 @@ of signoff/giasdc_ota.toml that adds `[[cell]] name = "giasdc_ota"`, `parasitics
 
 From build/layout/giasdc_ota.gds as `make layout` writes it now:
 
-- core: 100.96 um x 266.81 um = 26937 um2 (signoff's giasdc_ota.area_um2), 3.9 % more than
-  the 97.6 x 265.6 um (25924 um2) of the drawing of the previous netlist (before MF1 to MF3),
-  7.5 % more than the 108.6 x 230.8 um (25069 um2) of the drawing of the redesign's first
-  netlist, and 89 % more than the 81.0 x 176.0 um (14257 um2) of the circuit before the
+- core: 100.96 um x 265.07 um = 26761 um2 (signoff's giasdc_ota.area_um2), 0.7 % less than
+  the 100.96 x 266.81 um (26937 um2) of the drawing before RLR (commit 668be75), 3.2 % more
+  than the 97.6 x 265.6 um (25924 um2) of the drawing of the netlist before MF1 to MF3,
+  6.8 % more than the 108.6 x 230.8 um (25069 um2) of the drawing of the redesign's first
+  netlist, and 88 % more than the 81.0 x 176.0 um (14257 um2) of the circuit before the
   redesign;
-- caps: 6197 um2 of plate, 23.0 % (CLP 51.2 x 51.2 um, 2621 um2; CBF 43.2 um, 1866 um2;
+- caps: 4915 um2 of plate, 18.4 % (CLP 36.6 x 36.6 um, 1340 um2; CBF 43.2 um, 1866 um2;
   CCMP, CCMN 2 x 21.2 um, 899 um2; CCP, CCN 2 x 15.2 um, 462 um2; CA1, CA2 2 x 13.2 um,
   348 um2);
-- resistors (30 segments with their heads: 26 rhigh, 4 rppd): 1129 um2, 4.2 %;
-- transistors (177 unit cells, dummies included): 3346 um2, 12.4 %;
-- the rest, about 60 %, is the routing channels, tap strips, tap rings, spacing, and the
+- resistors (34 segments with their heads: 30 rhigh, 4 rppd): 1269 um2, 4.7 %;
+- transistors (177 unit cells, dummies included): 3346 um2, 12.5 %;
+- the rest, about 64 %, is the routing channels, tap strips, tap rings, spacing, and the
   room beside the shorter devices of the wide rows.
 
 (Cells' areas are their bounding boxes in the GDS, summed over the top cell's instances.)
 
 Rows, tap strip to tap strip: sink_a, sink_b, sink_c 10.9, 10.9, 13.9 um; tail 18.7; pair
-31.3; lp 64.5; caps 49.9; second_a, second_b 17.8, 16.0; cmfbp 27.7 um. The tail row (96.2
-um) sets the width now, 3.4 um more than the cmfbp row (92.8 um: CA1 and CA2 at its ends) and
-the pair row (92.3 um), which set it before. Against the drawing of the previous netlist: the
+31.3; lp 62.8; caps 49.9; second_a, second_b 17.8, 16.0; cmfbp 27.7 um. Against the drawing
+before RLR, the lp row alone changed: 1.7 um lower (62.8 in place of 64.5 um), since CLP at
+35.4 um no longer sets its height and RA1's and RCP's 50 um segments do, with two more tracks
+below it (14) and one less above (3); 82.6 um wide in place of 89.2 (RLR's four segments and
+four more gaps, against CLP 14.6 um narrower). The tail row (96.2
+um) sets the width, 3.4 um more than the cmfbp row (92.8 um: CA1 and CA2 at its ends) and
+the pair row (92.3 um), which set it before MF1 to MF3. Against the drawing of the netlist
+before MF1 to MF3: the
 tail row holds four more 8/1 um units (M13A and M13B at four each) and MF1 on its axis (+10.4
 um wide) and one more track below it; the second-stage rows take a fourth track above them
 (pf, the gates of MF2 and MF3; +0.6 um each) and, with M6 at 34 fingers, are 70.8 um wide in
@@ -244,7 +268,7 @@ script holds four lists:
   and the bench takes it from build/layout/giasdc_ota.twins;
 - `wide`: the nets that carry the output current (vop von);
 - `shielded` and `aggressors`: the first-stage outputs, and the CMFB's and the tail's nets
-  (patterns allowed, RLP_* for a resistor's nodes).
+  (patterns allowed, RLP_* and RLR_* for a resistor's nodes).
 
 Each row must be its own mirror image with P and N exchanged: a P device faces its N twin
 (M1 faces M2, M7P M7N, RCP's segment K RCN's segment K), a common device faces itself, and
@@ -253,10 +277,14 @@ says so). The script stops with the pin that faces the wrong net. Track, column 
 heights follow from the tables; the core's size, each row's width, the crossings, the
 straps and each column are printed at the end of the run.
 
-A common resistor split across the axis in series (RBF, RLP) has its two ends facing each
+A common resistor split across the axis in series (RBF) has its two ends facing each
 other, two different nets: put them where nothing of the halves' twin nets runs beside them
-(RLP's ends on the segments next to CLP: `RLP.2 RLP.1 | CLP | RLP.4 RLP.3`) and check the
-bench's worst pair after the change. A short one, where two series segments would add two
+and check the bench's worst pair after the change. Two matched common resistors of the same
+segments (RLP and RLR) can be drawn as a mirrored pair, one each side, their nodes paired
+by the script (RLP_k with RLR_k); their ends are then common nets facing other common nets,
+which the bench sets against themselves, so a node must not have an end of its own resistor
+beside it (a shield line, `|`, between them: `RLP.1 | RLP.2 RLP.3 | RLP.4 | CLP | RLR.4 |
+RLR.3 RLR.2 | RLR.1`). A short one, where two series segments would add two
 heads (rppd's ends are about 35 ohm um / w each: 35 ohm against the 294 ohm of RDG's one
 square), is better split in parallel halves, each end facing itself (RDGA, RDGB; 293.5 ohm
 from the kit's model against 294.2 ohm whole). A single common device goes on the axis (M8,
@@ -267,19 +295,23 @@ M24, MF2, MF3).
 ## Checks, as run
 
 `signoff run signoff/giasdc_ota.toml -j 2` (configuration of kind analog for this block alone),
-with build/netlist/giasdc_ota.spice, after `make netlist`, replaced by the candidate's
-giasdc_ota subcircuit in the form of the schematic's netlist (xschem/ still holds the
-product's core; the redrawn schematic is to follow): DRC with the kit's KLayout deck: no
-violation; LVS (Magic extraction, netgen): 50 devices and 10 ports match uniquely; mirror_cap
-2.42 %, met; the planted fault tests/faults/layout_pair_gates_swapped.patch (input pair gates
-exchanged in the device table) is caught by lvs. The row ota_a0 gave no value, so the run's
+with build/netlist/giasdc_ota.spice and build/netlist/giasdc_bias.spice, after `make
+netlist`, replaced by the candidate's giasdc_ota and giasdc_bias subcircuits (the slow path
+with RLR, CLP between vcmsl and vocml, M22 on vocml) in the form of the schematic's netlist
+(xschem/ still holds the product's core; the redrawn schematic is to follow): DRC with the
+kit's KLayout deck: no violation; LVS (Magic extraction, netgen): 51 devices and 10 ports
+match uniquely; mirror_cap 2.42 % (85 pairs), met; the planted fault tests/faults/layout_pair_gates_swapped.patch (input
+pair gates exchanged in the device table), applied by signoff to a copy, is caught by lvs
+(o1n and o1p wired differently). The row ota_a0 gave no value, so the run's
 verdict was FAIL on that row alone: benches/ota.sp still wires the product's ibp port
 (eleven nodes on the candidate's ten ports; ngspice: "Too many parameters for subcircuit type
 giasdc_ota"). The bench follows the adopted core.
 
 The layout half of tests/faults/circuit_pair_m1_narrow.patch (M1 at 4 units of 5/2 um, its
-fingers in their places) was applied in a copy: `make layout` draws it, DRC is clean, and LVS
-matches a netlist with M1 at w=20u and fails against the unpatched one (W=80 against 20). Its
+fingers in their places) was applied in a copy of the drawing before RLR: `make layout` draws
+it, DRC is clean, and LVS matches a netlist with M1 at w=20u and fails against the unpatched
+one (W=80 against 20); on this drawing, `git apply --check --include=layout/giasdc_ota.tcl`
+passes (not rebuilt). Its
 schematic hunk applies to the redrawn schematic of the record
 (docs/records/core_candidate/schematics.diff), where M1's line is as the candidate's, and
 xschem then netlists M1 at w=20u; its context lines are that record's and are to be re-cut
@@ -287,24 +319,29 @@ against the adopted schematic.
 
 benches/ota.sp (the OTA alone, 1 pF of cap_cmim on each output, loop closed at DC by 1 GH)
 feeds ibn with 8 uA and sinks ibp; the candidate has no ibp, and its MBN has two units and
-takes 16 uA. With a copy of the bench (ibn 16 uA, no ibp) in a copy of the configuration, on
-the extracted layout (signoff's run of the row) and on the schematic's netlist (`signoff sim
---schematic`; tt and ff only):
+takes 16 uA. With a copy of the bench (ibn 16 uA, no ibp) in a copy of the configuration
+(build/, not kept), on this drawing's extraction (`signoff sim COPY ota --corner C`) and on
+the schematic's netlist (the same with `--schematic`; tt and ff only):
 
 | corner | a0_db extracted | gbw_mhz extracted | pm_deg extracted | vocm_err_mv extracted | a0_db / gbw_mhz / pm_deg / vocm_err_mv schematic |
 |---|---|---|---|---|---|
-| tt 1.2 V 27 C | 61.6 | 153 | 3.5 | -1.6 | 61.6 / 181 / 3.5 / -1.6 |
-| ss 1.08 V 0 C | 61.1 | 139 | 5.9 | -1.1 | not run |
-| ff 1.32 V 85 C | 61.5 | 159 | 0.6 | -2.2 | 61.5 / 190 / -0.1 / -2.2 |
+| tt 1.2 V 27 C | 61.6 | 153.5 | 3.5 | -1.6 | 61.6 / 181.0 / 3.5 / -1.6 |
+| ss 1.08 V 0 C | 61.1 | 139.5 | 5.9 | -1.1 | not run |
+| ff 1.32 V 85 C | 61.5 | 159.0 | 0.6 | -2.2 | 61.5 / 189.7 / -0.1 / -2.2 |
 
 The row ota_a0 asks a0_db >= 44 dB of the extracted layout at every corner. The phase margin
 that this bench prints (for a unity-gain loop around the 1 pF loads) is a few degrees on the
 schematic as on the layout: it belongs to the circuit in this bench, not to the drawing; the
 stage closes its loop otherwise and has its own stability rows, which were not rerun. The
-layout loses 15 to 16 % of GBW against the schematic: Magic's wiring capacitance, 2059 fF in
-all, the most on vss (995 fF), vdd (355 fF), nbf (338 fF: M5 and M8 across the core, the
-sinks over three rows), vop and von (245 fF each), o1n and o1p (166 fF each), sd (138 fF),
-ibf (134 fF), dd (132 fF), so (128 fF), cmfb_o (116 fF) and vcm1 (107 fF); pf 46 fF.
+layout loses 15 to 16 % of GBW against the schematic: Magic's wiring capacitance, 2098 fF in
+all (the sum of the extraction's capacitors), the most on vss (1009 fF), vdd (355 fF), nbf
+(336 fF: M5 and M8 across the core, the sinks over three rows), vop and von (242 fF each),
+o1n and o1p (164 fF each), sd (137 fF), ibf (132 fF), dd (131 fF), so (126 fF), cmfb_o
+(115 fF) and vcm1 (105 fF); the slow path's vcms 92, vcmsl 71, vocml 62 and vocm 46 fF
+(against CLP's 1.9 pF); pf 44 fF. These figures and the table were rerun on this drawing; the
+drawing before RLR gave the same a0, phase margins and vocm_err to the digits shown, GBWs of
+153, 139 and 159 MHz extracted (181 and 190 MHz on the schematic) to 1 MHz, and 2059 fF of
+wiring capacitance.
 
 ## In the stage
 
