@@ -104,7 +104,10 @@ csdo sdo 0 10f
 * the host's current DAC: 8 uA (the bench's iiref) less 4 uA from le's rising edge on
 istep_h vdd iref pwl(0 0 500n 0 520n -4u)
 .endif
-.option method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground (pA at these voltages) lets the op of the circuit
+* with giasdc_cfg's gates converge at ss 0 C with the redesigned core (as func.sp;
+* design-notes.md, note 28)
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 setcs sourcepath = ( $ROOT/benches/lib )

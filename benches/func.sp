@@ -88,7 +88,10 @@ rle_h le_src le 1k
 xcfg clk rst_n sdi sdo le bw10 cal vdd 0 giasdc_cfg
 csdo sdo 0 10f
 .endif
-.option method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground (pA at these voltages) lets the op of the circuit
+* with giasdc_cfg's gates converge at ss 0 C, where every stepping method failed with the
+* redesigned core (design-notes.md, note 28)
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 setcs sourcepath = ( $ROOT/benches/lib )

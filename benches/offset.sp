@@ -21,6 +21,7 @@
 * must move: vinn replaces stage.spice's tie of rsn to vcm (500 ohm and 1 pF as there).
 .include ../spice/giasdc.spice
 .include lib/adcfe.spice
+.include lib/tailrep.spice
 .param iref=8u
 * supply as a vector for .control (alter takes numbers)
 .csparam vdd_v={vdd}

@@ -10,7 +10,10 @@
 * by the rule of the architecture (section 4) as in sfdr.sp, and
 *   tail_vds_min_ov_mv  least drain-source voltage of the input pair's tail device
 *                       during the overload (1 to 2.5 us)
-* Before it measures, the deck checks over the rest at the start (0 to 0.5 us) that the
+* Before it measures, the deck checks over the rest at the start (0.1 to 0.5 us; the first
+* two ADC periods start the front ends' clock from an op with static clock levels, a
+* start-up and no state: -46.8 mV of output CM in the first 50 ns at ss 0 C with the
+* redesigned core, -3.4 to +5.5 mV from 50 ns on, design-notes.md note 28) that the
 * stage is in its operating state (lib/opstate.ctl, with the ADC's clock): the output CM
 * within 40 mV of vocm (read 8 to 25 ns into each 25 ns period, clear of the sampling
 * switches' kicks) and the input pair's tail 50 mV over its vdss at every time point; otherwise
@@ -128,7 +131,7 @@ alter vcal dc = $&cv
 alter r.xtiep.rtie = 1e12
 alter r.xtien.rtie = 1e12
 tran 20p 5.5u
-opstate.ctl check 0 0.5u adc
+opstate.ctl check 0.1u 0.5u adc
 let tailmin = -1
 meas tran tailmin min v(xdut.xota.tail) from=1u to=2.5u
 if tailmin < -0.9

@@ -310,6 +310,14 @@ foreach mode 20 10
             let x = d0 / (d0 - d1)
             let fx = f[k-1] * exp(x * ln(f[k] / f[k-1]))
             let pm = 180 + ph[k-1] + x * (ph[k] - ph[k-1])
+            * a phase that has risen past 0 deg between 1 kHz and the crossing (a return ratio
+            * that circles the origin there) gives the same angle less 360 deg: a margin is
+            * read in (-inf, 180] deg, never above (design-notes.md, note 29: 412.8 deg was
+            * printed for 52.8 deg)
+            if pm > 180
+              let pm = pm - 360
+              echo "note: $mode MHz mode, cal $calbit, $lp loop: the phase at a crossing lies above 0 deg (it rose by more than 180 deg after 1 kHz); margin read 360 deg lower"
+            end
             if pm < pmmin
               let pmmin = pm
             end

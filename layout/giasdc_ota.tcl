@@ -179,11 +179,22 @@ set ports {vip vin vop von vocm cmfb_o cmfb_i ibn vdd vss}
 #   shielded, aggressors: in a channel where both have tracks, a well-net track runs
 #               between them, and their columns keep a column pitch apart where there is
 #               room (Tcl string match patterns).
+#   guarded:    each entry a set of nets (patterns) that may lie next to each other, and
+#               to nothing else: in each channel their tracks come next after the common
+#               nets that face another net, each set between well-net shield tracks (or a
+#               shield and the tap strip's Metal2), and a column of theirs over more than
+#               one channel has a supply column on each side (vss where it crosses a
+#               substrate row), a column pitch away. The CMFB's output and input (the
+#               ends of the CM loop's probe) against the mirrors' gate ibf behind its
+#               low-pass and the first stage's CM node vcm1 behind its averaging
+#               resistors: high-impedance nodes through which the CM loop would find a
+#               path around its probe.
 # ------------------------------------------------------------------------------------------
 set twins      {vip vin  vop von  o1n o1p  zp zn}
 set wide       {vop von}
 set shielded   {o1n o1p}
 set aggressors {tail cmfb_o cmfb_i dd sa sb sc so sd vcms vcmsl vocm vocml RLP_* RLR_*}
+set guarded    {cmfb_o cmfb_i ibf vcm1}
 
 # ------------------------------------------------------------------------------------------
 # 4. Dimensions (um)
@@ -585,6 +596,15 @@ proc matches {net pats} {
     return 0
 }
 proc iswide {n} { return [expr {$n in $::wide}] }
+# the set of guarded nets that n belongs to (its index in guarded), or -1
+proc guardset {n} {
+    set i 0
+    foreach gs $::guarded {
+        if {[matches $n $gs]} { return $i }
+        incr i
+    }
+    return -1
+}
 proc widthof {n} { return [expr {[iswide $n] ? $::WW : $::TW}] }
 
 # ------------------------------------------------------------------------------------------
@@ -763,6 +783,21 @@ proc colconflict {x w lo hi net soft} {
     }
     return 0
 }
+# the x of the two shield columns beside a column of width w at x
+proc shieldxs {x w} {
+    set d [expr {$w / 2.0 + $::CSP + $::TW / 2.0}]
+    return [list [expr {$x - $d}] [expr {$x + $d}]]
+}
+# a column and, for a guarded net, its two shields
+proc colfits {x w lo hi net soft} {
+    if {[colconflict $x $w $lo $hi $net $soft]} { return 0 }
+    if {[guardset $net] >= 0 && $hi > $lo} {
+        foreach xs [shieldxs $x $w] {
+            if {[colconflict $xs $::TW $lo $hi "" 0]} { return 0 }
+        }
+    }
+    return 1
+}
 
 array set col {}      ;# net -> {x lo hi tapch}: x <= 0, its left column (0: on the axis)
 set order {}
@@ -795,8 +830,10 @@ foreach o [lsort -decreasing -integer -index 2 [lsort -decreasing -real -index 1
     foreach soft {1 0} {
         foreach sl [lsort -real -index 1 $slots] {
             set x [lindex $sl 0]
-            if {[colconflict $x $w $lo $hi $net $soft]} { continue }
-            if {$x != 0 && [colconflict [expr {-$x}] $w $lo $hi [twinof $net] $soft]} { continue }
+            if {![colfits $x $w $lo $hi $net $soft]} { continue }
+            if {$x != 0 && ![colfits [expr {-$x}] $w $lo $hi [twinof $net] $soft]} { continue }
+            # a guarded common net's pair of columns: its two inner shields apart
+            if {$x != 0 && [guardset $net] >= 0 && $hi > $lo && [lindex [shieldxs $x $w] 1] > -($TW + $CSP) / 2.0 + $EPS} { continue }
             set colx $x; break
         }
         if {$colx ne ""} { break }
@@ -805,6 +842,11 @@ foreach o [lsort -decreasing -integer -index 2 [lsort -decreasing -real -index 1
     set col($net) [list $colx $lo $hi $tapch]
     lappend physcols [list $colx $w $lo $hi $net]
     if {$colx != 0} { lappend physcols [list [expr {-$colx}] $w $lo $hi [twinof $net]] }
+    if {[guardset $net] >= 0 && $hi > $lo} {
+        foreach cx [expr {$colx != 0 ? [list $colx [expr {-$colx}]] : [list $colx]}] {
+            foreach xs [shieldxs $cx $w] { lappend physcols [list $xs $TW $lo $hi "" $cx] }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------------------
@@ -890,19 +932,42 @@ foreach net [lsort [array names col]] {
     lset pieces($ch) $i 0 S
 }
 
-# levels
+# levels: the sequence of a channel outwards (list seq of the caller), G a group of pieces
+# (packed) and SH a shield over the extent of the pieces it lists, at least m; a shield next
+# to a shield is one shield, and one with nothing before it (unless always) is left out
+proc seqG {pcs} {
+    upvar seq seq
+    if {[llength $pcs]} { lappend seq [list G $pcs] }
+}
+proc seqSH {pcs {m 0.5} {always 0}} {
+    upvar seq seq
+    if {![llength $seq] && !$always} { return }
+    if {[llength $seq] && [lindex $seq end 0] eq "SH"} {
+        lassign [lindex $seq end] k p0 m0
+        lset seq end [list SH [concat $p0 $pcs] [expr {max($m0, $m)}]]
+    } else { lappend seq [list SH $pcs $m] }
+}
 array set tracks {}   ;# ch -> {{type net a b level nlev} ...}
 array set shieldlev {} ;# ch -> levels of its shields
 for {set ch 0} {$ch < $nch} {incr ch} {
     # groups: 0 common nets with a pin that faces another net here (nearest the devices,
-    # so that their unmatched risers cross no track), 1 shielded, 2 others, 3 aggressors
+    # so that their unmatched risers cross no track), 1 shielded, 2 others, 3 aggressors;
+    # the guarded nets' pieces (not in group 0) go by their set, next after group 0
     set groups {{} {} {} {}}
+    set gpcs {}
+    foreach gs $guarded { lappend gpcs {} }
     set aggasym 0
+    set guardasym 0
     foreach pc $pieces($ch) {
         set net [lindex $pc 1]
         if {[info exists asymch($ch,$net)]} {
             set gi 0
             if {[matches $net $aggressors]} { set aggasym 1 }
+            if {[guardset $net] >= 0} { set guardasym 1 }
+        } elseif {[guardset $net] >= 0} {
+            set k [guardset $net]
+            lset gpcs $k [concat [lindex $gpcs $k] [list $pc]]
+            continue
         } else {
             set gi [expr {[matches $net $shielded] ? 1 : ([matches $net $aggressors] ? 3 : 2)}]
         }
@@ -911,35 +976,39 @@ for {set ch 0} {$ch < $nch} {incr ch} {
     set wn [wellnet [lindex [lindex $rowunits [expr {$ch / 2}]] 1]]
     set placed {}
     set next 0
+    # a shield with nothing beyond it is left out (the tap strip's Metal2 is there)
     set seq {}
-    lappend seq [list G [lindex $groups 0]]
+    seqG [lindex $groups 0]
+    set allg {}
+    foreach gp $gpcs { set allg [concat $allg $gp] }
+    if {[llength $allg]} { seqSH $allg }
+    foreach gp $gpcs {
+        if {![llength $gp]} { continue }
+        seqG $gp
+        seqSH $gp
+    }
+    if {$guardasym} { seqSH [lindex $groups 0] }
     set hasS [llength [lindex $groups 1]]
-    if {$aggasym && $hasS} { lappend seq [list SH S] }
-    lappend seq [list G [lindex $groups 1]]
-    if {$hasS && [llength [lindex $groups 3]]} { lappend seq [list SH S] }
-    lappend seq [list G [lindex $groups 2]] [list G [lindex $groups 3]]
+    if {$aggasym && $hasS} { seqSH [lindex $groups 1] }
+    seqG [lindex $groups 1]
+    if {$hasS && [llength [lindex $groups 3]]} { seqSH [lindex $groups 1] }
+    seqG [lindex $groups 2]
+    seqG [lindex $groups 3]
     foreach xp $xpairs {
         lassign $xp n t c
         if {$c != $ch} { continue }
         set xn [lindex $col($n) 0]; set xt [lindex $col($t) 0]
-        lappend seq [list SH X $n $t] [list G [list [list X $n $xn [expr {-$xt}]]]] \
-                    [list G [list [list X $t $xt [expr {-$xn}]]]]
+        seqSH {} [expr {max(abs($xn) + 0.5, abs($xt) + 0.5)}] 1
+        seqG [list [list X $n $xn [expr {-$xt}]]]
+        seqG [list [list X $t $xt [expr {-$xn}]]]
     }
+    while {[llength $seq] && [lindex $seq end 0] eq "SH"} { set seq [lrange $seq 0 end-1] }
     foreach s $seq {
         if {[lindex $s 0] eq "SH"} {
             # a shield over the extent of the pieces it separates
-            set m 0.5
-            if {[lindex $s 1] eq "S"} {
-                foreach pc [lindex $groups 1] {
-                    foreach i [occupied $pc] { set m [expr {max($m, abs([lindex $i 0]), abs([lindex $i 1]))}] }
-                }
-            }
-            if {[lindex $s 1] eq "X"} {
-                foreach n [lrange $s 2 3] {
-                    lassign $col($n) xn
-                    set xt [lindex $col([twinof $n]) 0]
-                    set m [expr {max($m, abs($xn) + 0.5, abs($xt) + 0.5)}]
-                }
+            lassign $s k pcs m
+            foreach pc $pcs {
+                foreach i [occupied $pc] { set m [expr {max($m, abs([lindex $i 0]), abs([lindex $i 1]))}] }
             }
             set m [expr {$m + 0.3}]
             lappend placed [list W $wn [expr {-$m}] [expr {-$m}] $next 1]
@@ -1175,8 +1244,10 @@ for {set ch 0} {$ch < $nch} {incr ch} {
 # Metal3 columns, Via2 on each track of their net that they cross in their channels (and
 # Via1 + Via2 on a tap strip)
 set cols {}
+array set colext {}   ;# x -> {y0 y1}: a guarded net's column as drawn
 foreach pc $physcols {
     lassign $pc cx w lo hi net
+    if {$net eq ""} { continue }
     set wv [iswide $net]
     set ys {}
     foreach d $drawn {
@@ -1211,6 +1282,43 @@ foreach pc $physcols {
     }
     rect metal3 [expr {$cx - $w / 2}] $y0 [expr {$cx + $w / 2}] $y1
     lappend cols [list $net $cx $ylab]
+    set colext([g $cx]) [list $y0 $y1]
+}
+
+# The shields of the guarded nets' columns: a supply column on each side, as long as the
+# column, vss where the column crosses a substrate row (vdd where it lies in the n-well
+# alone), with a Via2 on each tap strip of that supply and each shield track of it that it
+# crosses
+set strips {}         ;# {y net}: every tap strip
+set ri 0
+foreach r $rowunits {
+    set wn [wellnet [lindex $r 1]]
+    lassign [lindex $rowy $ri] tapb t0 yc t1 tapt
+    lappend strips [list $tapb $wn] [list $tapt $wn]
+    incr ri
+}
+set colshields {}     ;# {column x, shield x, net, Via2 ties}
+foreach pc $physcols {
+    lassign $pc xs w lo hi net cx
+    if {$net ne ""} { continue }
+    set sn vdd
+    for {set c $lo} {$c <= $hi} {incr c} {
+        if {[lindex [lindex $rowunits [expr {$c / 2}]] 1] eq "n"} { set sn vss }
+    }
+    lassign $colext([g $cx]) y0 y1
+    set ys {}
+    foreach st $strips {
+        lassign $st y n
+        if {$n eq $sn && $y >= $y0 - $EPS && $y <= $y1 + $EPS} { lappend ys $y }
+    }
+    foreach d $drawn {
+        lassign $d ch n x0 x1 y
+        if {$n eq $sn && $y >= $y0 && $y <= $y1 && $xs >= $x0 - $EPS && $xs <= $x1 + $EPS} { lappend ys $y }
+    }
+    if {![llength $ys]} { error "the shield of the column at x = [g $cx] crosses no $sn" }
+    foreach y [lsort -real -unique $ys] { via2 $xs $y }
+    rect metal3 [expr {$xs - $TW / 2}] $y0 [expr {$xs + $TW / 2}] $y1
+    lappend colshields [list [g $cx] [g $xs] $sn [llength [lsort -real -unique $ys]]]
 }
 
 # Tap strips with Metal2 over them (Via1 all along), rails and the n-well
@@ -1358,6 +1466,7 @@ foreach s $straps { puts "straps: [lindex $s 3] at x = +-[g [expr {abs([lindex $
 set nsh 0
 foreach ch [array names shieldlev] { incr nsh [llength $shieldlev($ch)] }
 puts "shields: $nsh"
+foreach cs $colshields { puts "column shield: [lindex $cs 2] at x = [lindex $cs 1] beside the column at x = [lindex $cs 0], [lindex $cs 3] Via2 ties" }
 foreach net [lsort [array names col]] { puts "column: $net at x = [g [lindex $col($net) 0]], channels [lindex $col($net) 1] to [lindex $col($net) 2]" }
 
 select top cell

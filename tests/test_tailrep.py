@@ -1,6 +1,7 @@
 """The replica of the input pair's tail MT, which lib/opstate.ctl reads for the tail's
 saturation voltage (design review R3-1), has MT's device, size and bias nets: in
-benches/lib/stage.spice (OTA at xdut.xota) and benches/lib/tailrep_top.spice (at xota), against
+benches/lib/stage.spice and benches/lib/tailrep.spice (OTA at xdut.xota) and
+benches/lib/tailrep_top.spice (at xota), against
 MT's instance in xschem/giasdc_ota.sch."""
 import os
 import re
@@ -49,6 +50,10 @@ def check(rel, path):
 
 def test_stage_replica_is_mt():
     check("benches/lib/stage.spice", "xdut.xota")
+
+
+def test_offset_replica_is_mt():
+    check("benches/lib/tailrep.spice", "xdut.xota")
 
 
 def test_top_replica_is_mt():

@@ -103,8 +103,9 @@ that list.
 Device footprints from the leaves' netlists (the kit's PCell outlines, no routing; design-
 notes.md, note 14): 0.110 mm2 in all before the 10 MHz mode's cal step, which adds about
 0.005 mm2 (note 20), of which 0.108 mm2 is MIM and 0.093 mm2 the two
-70 pF coupling capacitors. The drawn core giasdc_ota is 81.0 x 176.0 um (0.0143 mm2, with the supply straps and the mirrored routing of docs/layout.md)
-with its routing; the MFB, banks and bias are not drawn yet. Scaling the MFB's resistors
+70 pF coupling capacitors. The drawn core giasdc_ota (the redesigned core of design-notes.md notes 22 to 26) is
+100.96 x 265.07 um (0.0268 mm2, with the supply straps and the mirrored routing of
+docs/layout.md; the core of notes 11 to 21 was 81.0 x 176.0 um); the MFB, banks and bias are not drawn yet. Scaling the MFB's resistors
 up and its capacitors down by 1.2 would save about 17 % of its MIM for 7.6 % more noise
 at tt (100.8 uVrms, noise bench, schematic); the stage keeps its MFB, where the noise
 rows keep 15 % of margin.
@@ -133,8 +134,9 @@ CI runs `.ci/run`, which installs what the project uses and then calls `make tes
 The crossings that the specification asks for before the corners count as closed (fast
 transistors with slow passives and the reverse, fast and hot at low supply, sf and fs) are
 run outside CI by `make crossings` (signoff/crossings/giasdc_crossings.toml; CROSS_JOBS
-simulations at a time), which writes docs/crossings.md. The last run (commit 9361dd7, the
-merged extracted core, 25 runs two at a time) met every row there but the pending
+simulations at a time), which writes docs/crossings.md. They have not been run on the
+redesigned core (signoff/pending, r3_crossings). The last run, on the core before it
+(commit 9361dd7, the merged extracted core, 25 runs two at a time), met every row there but the pending
 dr3_probe; with the 10 MHz mode's cal step (design-notes.md, note 20) dr5_mode_ratio reads
 0.532 and 0.536 at the two crossings where the rule sets cal = 1.
 

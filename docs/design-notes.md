@@ -557,3 +557,130 @@ and the OTA alone in a plain deck with the ota bench's load and DC loop.
   all, 417 CPU-minutes). Cause: func takes about 20 minutes a corner with the configuration
   register's gates (note 19) on an unloaded machine. Fix: the bench's own time-out
   (`minutes = 30` in signoff/giasdc.toml); its figures are unchanged.
+
+## 26. The redesigned core adopted: a CM loop that crosses near 20 MHz, and a slow path that does not push past a vocm step
+
+The candidate of note 24 is the product's core from this revision on (xschem/giasdc_ota.sch,
+written by tools/schgen/gen_ota.py; layout/giasdc_ota.tcl). Runs here: `signoff sim
+signoff/giasdc.toml BENCH --schematic` on copies of the tree at tt unless named, and two
+development decks not kept: cmac (the stage with the ADC held in track, an AC source on
+sig, printing the output CM per volt of sig) and cmlg (the stab deck's CM return ratio
+printed at fixed frequencies).
+
+- Seen: with the candidate of note 24, the output CM at 5.94 MHz was -6.3 dB of the source
+  (cmac, tt 27 C), 49 mV for the sfdr bench's 0.1 V amplitude, while the OTA's input CM
+  was -6.8 dB: the output CM followed the input CM. The present core of notes 11 to 21
+  gave -16.8 dB in the same deck.
+- Cause: the fast CMFB path lost its gain above a few MHz. The slow path's M26 supplied
+  16.2 of the fast pair's 19 uA at cmfb_o, so the diode M14 ran at 2.7 uA (gm 36 uS), and
+  the actuators M6C at 6 x that (16.5 uA) because the feed-forward gave 92 % of the
+  sinks' current: the diode node's pole sat near the crossing. The 30 um rppd between the
+  fast pair's sources (about 7.8 kohm) also cut the pair's transconductance.
+- Fix (attempt 3 toward pm_cm 55 with a fast CM loop; attempts 1 and 2 in note 24):
+  - RDG 2/2 um (about 0.3 kohm) and the fast pair's tails doubled (32 uA a side): the
+    crossing went from 7 to 12 MHz with the diode still starved.
+  - A fixed current into the feed-forward's diode M8 (MF1 from ibf, the diode MF2 and the
+    source MF3, about 10 uA), so that the sinks take about 30 uA a side more than the
+    feed-forward gives, which M6C supplies: M14 runs at 10 to 18 uA. The feed-forward's
+    small-signal ratio is unchanged. Putting the same current into M6C by giving M8 11
+    fingers in place of 13 (no MF branch) raised lg_tail_db from -29..-36 to -13.6..-16.6
+    dB and dr3_probe_err_db to -1.65 dB at tt: the feed-forward then over-cancels.
+  - M6 142.8/0.35 um (34 fingers) and M5 42/0.35 um (10 fingers), from 168 and 50.4 um:
+    with M6 unchanged and 28 uA of fixed current the power was 1.31 mW (row 1.2 mW); with
+    these, 1.05 mW at tt.
+  - Figures (tt, 0 and 85 C, both modes): the CM crossing 16 to 27 MHz, pm_cm 82.6 to
+    87 deg, the return ratio's phase at 1 kHz within 1.4 deg of 0, lg_cmfb_db 44.6 to
+    47.7 dB, dr3_probe_err_db -0.11 to +0.42 dB, pm_dm 65.1 deg at worst; cmac: output CM
+    -17.6 dB (13 mV) at 5.94 MHz; the sfdr bench's operating-state check passes.
+- Second failure, found by the new CM step bench (benches/cmstep.sp, vocm stepped by
+  50 mV): the output CM rose 244 mV past its final value and settled in 1.7 us (overshoot
+  388 %). Cause: the slow path compared the low-passed vcms with vocm itself, so a step of
+  vocm was a full error to its high gain until the 100 kHz low-pass followed. Fix: the
+  slow path low-passes the difference: RLR (rhigh, as RLP) on M22's gate and CLP, 35.4 um
+  square, between the two gates (the same time constant for the difference, half the MIM
+  area of the 50 um cap to vss); a step reaches both gates alike. Overshoot 6.1 % and
+  518 ns to 1 % at tt (ss 5.5 %, ff 8.1 %).
+- Also with this core: the tail's saturation is part of the operating-state check
+  (lib/opstate.ctl: 50 mV over MT's vdss, from a replica of MT in lib/stage.spice), and
+  the ibn node (design review R3-3): an AC current into ibn on the OTA alone (a copy of the
+  ota bench, schematic) gives ibf / ibn -3 dB at 82 kHz at tt, 58 kHz at ss and 134 kHz at
+  ff, -11 to -20 dB at the 0.5 MHz high-pass corner and -27 to -31 dB at 2 MHz; ibn's own
+  impedance is flat at 3.1 to 3.9 kohm (the diode MBN) to 100 MHz. The mirrors' gates (tail,
+  sinks' start-up, CMFB tails, MF1) sit behind that low-pass, below the band.
+
+## 27. SFDR of the redesigned core: the tail's output conductance modulates the pair
+
+- Seen (sfdr bench, schematic): 48.5 and 49.9 dBc at tt 0 and 85 C, 47.9 and 47.7 at ss,
+  49.0 and 50.7 at ff, HD2 setting it but at ss 85 C; the core of notes 11 to 21 gave
+  54.7 to 54.95 at tt and 50.15 at worst. The locked row (45 dBc) is met; the project row
+  sfdr_53 (design review R3-2) is not.
+- Traced (sfdr, tt 0 C, one change each on copies): the actuators M6C at L = 1 um 48.6
+  dBc; the pair 120/3 um 48.95 and 40/1 um 49.2; the tail MT replaced by an ideal current
+  source 58.8 (HD2 -64.8); an ideal source with 0.3 pF beside it HD2 -60.4; an ideal
+  source with 13.2 kohm beside it (MT's 76 uS) HD2 -51.8. Cause: the input CM (about half
+  the source's swing, through the MFB) moves the tail node, MT's output conductance turns
+  that into a tail current at the signal frequency, and the pair in weak inversion has its
+  gain in proportion to its current: the DM signal is multiplied by the CM one, which is
+  HD2. MT's own nonlinear conductance near its saturation edge adds about 3 dB to the
+  linear figure.
+- Attempts toward sfdr_53: 1, M6C at L = 1 um (48.6 dBc at tt 0 C); 2, the pair's length
+  (48.95) and size (49.2); 3, every ibf mirror and its reference MBN at 32/4 um in place
+  of 8/1 um (same W/L and units): worse, 41.3 dBc at ss 0 C (HD2 -43.5, HD3 -45.8; tail
+  down to 203 mV) and 47.9 at ss 85 C, not traced further. Best figure 47.66 dBc (ss 85 C,
+  schematic). Next: a tail whose conductance is cancelled or cascoded within the headroom
+  at 1.08 V (the tail sits about 0.22 V up at ss 0 C), or the pair out of weak inversion
+  at a noise cost.
+
+## 28. Two benches that stopped with the redesigned core
+
+- func and cfg at ss 0 C: the op of the circuit with giasdc_cfg's gates (func's second circuit)
+  did not converge: dynamic and true gmin stepping, source stepping and the transient op
+  all failed ("timestep too small", node inp at nan), while the same deck's first circuit
+  (no gates) and every other bench at ss converged. Fix: `.option rshunt=1e12` in that
+  deck (1 Tohm from each node to ground, pA at these voltages): a plain op of that circuit
+  at ss 0 C then converged by dynamic gmin stepping (a copy of the deck cut to its op,
+  extracted core). The same option in cfg.sp, whose op failed alike at ss.
+- overload at ss 0 C: its check of the rest before the overload read -46.8 mV of output CM
+  (band 40 mV). A copy of the deck with the window cut in three: -46.8 to +11.9 mV over the
+  first 50 ns, -2.7 to +5.5 mV over 50 to 200 ns and -3.4 to +2.5 mV over 200 to 500 ns:
+  the excursion is the ADC front ends' first two clock periods, started from an op taken
+  with static clock levels (the core of notes 11 to 21 passed the same window; its
+  figure there was not recorded). It is a start-up of the bench, not the stage's state; the check now reads
+  0.1 to 0.5 us, still four ADC periods of rest.
+- offset: every sample stopped with "operating state not measured": the deck writes the
+  bench models out itself and so lacked the tail replica that lib/opstate.ctl now reads
+  (note 26). Fix: benches/lib/tailrep.spice, included there; tests/test_tailrep.py checks
+  it with the other two replicas against MT. On a copy: tt, 3 samples, -1.24 to 0.10 mV.
+
+## 29. The drawn core's CM loop had a path around its probe: cmfb_o coupled to ibf and vcm1
+
+- Seen (whole run of the redesigned core before this fix, extracted core): cm_step 23.6 to
+  29.8 % (schematic 5.5 to 8.1 %), ugf_cm 10 to 13 MHz at ff 85 C, and pm_cm printed as
+  412.8 to 427.8 deg, which the rows took as met. The CM return ratio at ff 85 C (cmlg,
+  the stab deck's CM run printed at fixed frequencies) read 36.4 dB at +45 deg at 100 kHz
+  and 17.3 dB at +133 deg at 1 MHz on the extracted core, against 41.7 dB at -43 deg and
+  27.9 dB at -64 deg on the schematic; the operating points were equal to the mV.
+- Cause: in the extraction cmfb_o couples 24.4 fF to ibf and 10.7 fF to vcm1, two nodes
+  behind hundreds of kohm (the mirrors' gate low-pass and the first stage's CM average):
+  above their poles they follow cmfb_o, and through the tail, the mirrors and M6 they move
+  the output CM, a path from cmfb_o that the probe between cmfb_o and cmfb_i does not
+  open. Found by removing the couplings of one group of nets at a time from a copy of the
+  extracted netlist: only cmfb_o's mattered, and removing just those two capacitors gave
+  the schematic's loop again (41.3 dB at -45 deg at 100 kHz, 28.5 dB at -57 deg at 1 MHz).
+- Bench: a margin read at a crossing whose phase had risen past 0 deg came out above
+  180 deg (412.8 for 52.8). benches/stab.sp now reads it 360 deg lower and prints a note.
+- Fix: layout/giasdc_ota.tcl guards cmfb_o, cmfb_i, ibf and vcm1: a vss column on each
+  side of their Metal3 columns and a supply track beside their channel tracks
+  (docs/layout.md); cmfb_o to ibf 0.27 fF and to vcm1 0.09 fF, every coupling from cmfb_o
+  or cmfb_i to ibf, ibn, vcm1, tail, nbf, o1n, o1p under 0.5 fF; the core 100.96 x 274.67
+  um (+3.6 %); DRC 0, LVS match, mirror_cap 2.19 %, ota_a0 61.08 to 61.62 dB.
+- After it (signoff sim, extracted core, ss and ff at 0 and 85 C): pm_cm 68.7 to 79.7 deg
+  (ugf_cm 8.0 to 17.8 MHz), lg_cm_lf_deg within 1.8 deg of 0, dr3_probe_err_db -0.29 to
+  +0.63 dB, pm_dm 55.4 deg at ff 85 C (row 55; schematic 59.8 there in the whole run),
+  overload_recover 881 ns at ss (row 1000 ns). Still missed: cm_step, 26.1 to 31.7 %
+  (schematic 5.5 to 8.1 %) with settling of 0.5 to 1.2 us, which the CM margin does not
+  explain: the slow path's two gates carry unequal wiring (vcmsl 83 fF, vocml 68 fF in
+  all, vcmsl 12.2 fF to vocm) and the step was not traced further. Attempts toward
+  cm_step: 1, the slow path on the difference (note 26: 388 % to 6 % on the schematic);
+  2, the guard of this note (29.8 % to 31.7 % at ff 85 C). The row stays in
+  signoff/pending.

@@ -98,6 +98,14 @@ on the right. The script holds it by construction:
 - in a channel with tracks of both the first-stage outputs (list `shielded`: o1n, o1p) and of
   the CMFB's or the tail's nets (list `aggressors`), a well-net shield track runs between
   them, and their columns keep a column pitch apart where there is room;
+- the nets of list `guarded` (cmfb_o, cmfb_i, ibf, vcm1) are shielded from everything but
+  the supplies, each on its own: in every channel its tracks take the levels next after the
+  common nets that face another net (nearest the devices, so that no other net's track lies
+  between its risers and the devices), with a well-net shield track on each side (on the
+  outer side the Metal2 over the tap strip where nothing lies beyond), and its Metal3 column
+  (when it spans more than one channel) runs between two vss shield columns, 0.3 um wide at
+  0.5 um, as long as the column, on a Via2 at every vss tap strip and vss shield track they
+  cross (next section);
 - `make layout` writes build/layout/giasdc_ota.twins: the list's pairs, the resistor nodes'
   pairs and the resistor bodies' pairs (RDGA_b1 with RDGB_b1, ...), for the symmetry bench.
 
@@ -117,7 +125,8 @@ with no mirror counts 100 %) and the pair that sets it. As run on signoff's extr
 | the same, twin nets' columns 1 um from the unmatched pins (commit ffb222c) | 2.35 | 82, two over 1 % | vin-cmfb_o 0.320 fF against vip-cmfb_o 0.313 fF; von-nbf 21.20 fF against vop-nbf 20.76 fF, 2.1 % |
 | the netlist with the feed-forward's fixed current (MF1 to MF3; M6 34 fingers, M5 10, M13A/B four units, RDG 2/2 um), 100.96 x 266.81 um (commit 668be75) | 2.42 | 81, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
 | the netlist with the slow path's second resistor (RLR, vocm to vocml; CLP 35.4 um between vcmsl and vocml; M22 on vocml), first cut: RLP's four segments side by side left of CLP, RLR's their mirror image (not committed) | 99.22 | 87 | rlp_2-vocm 0.003 fF against rlr_2-vocm 0.345 fF; rlp_2-vcms 0.395 fF against rlr_2-vcms 0.005 fF: each middle node's riser beside its own resistor's near end |
-| the same, a shield line on each side of each resistor's two middle segments, 100.96 x 265.07 um (as drawn) | 2.42 | 85, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
+| the same, a shield line on each side of each resistor's two middle segments, 100.96 x 265.07 um (commit 5122fa9) | 2.42 | 85, three over 1 % | vin-ibn 0.301 fF against vip-ibn 0.293 fF; von-nbf 20.28 fF against vop-nbf 19.84 fF, 2.2 %; vin-pf 0.814 fF against vip-pf 0.799 fF, 1.8 % |
+| the same, the guarded nets (cmfb_o, cmfb_i, ibf, vcm1) shielded, 100.96 x 274.67 um (as drawn) | 2.19 | 84, three over 1 % | von-nbf 20.27 fF against vop-nbf 19.83 fF, 2.2 %; vin-ibn 0.624 fF against vip-ibn 0.612 fF, 1.9 %; vin-pf 0.810 fF against vip-pf 0.796 fF, 1.8 % |
 
 (The first row counts with the twin map vip/vin, vop/von, o1n/o1p, zp/zn and the resistor
 nodes unnamed.) On the way to the previous circuit's 0.31 %: with the asymmetric common nets
@@ -149,6 +158,59 @@ resistors the two are mirror images but for what is common to both halves: the v
 of CLP's top plate, above the row, runs over both (rlp_1-vcmsl and rlr_1-vcmsl 0.383 fF each,
 rlr_1-vocml none), against CLP's 1.9 pF.
 
+## The CM loop's ends, shielded from the high-impedance nodes
+
+On the drawing of commit 5122fa9 the CMFB's output cmfb_o coupled 24.4 fF to ibf (the
+mirrors' gate, behind RBF's 400 kohm and CBF's 2.6 pF) and 10.7 fF to vcm1 (the first stage's
+CM node, behind RA1 and RA2): their Metal3 columns ran side by side over 145 um (ibf at
+x = -15.3 um, cmfb_o at -16.1, 0.5 um apart) and 148 um (vcm1 at -17.5, 1.1 um apart), with
+their mirror images. Through those two nodes the CM loop had a path around its probe
+(cmfb_o to cmfb_i): on the extracted core its return ratio at 1 MHz read 17 dB at +133 deg
+against the schematic's 28 dB at -64 deg, and the CM step overshot 24 to 30 % (schematic
+6 %); without just those two capacitors the extracted netlist gave the schematic's loop back
+(figures of the stage's benches on that extraction; not rerun on this drawing). The script now takes a list `guarded` (section 3): cmfb_o and cmfb_i, the probe's
+two ends, and ibf and vcm1, the high-impedance nodes they reached; each is drawn with
+nothing but supply wiring beside it (previous section): a vss shield column on each side of
+each of its Metal3 columns (twelve in all: cmfb_o's pair at x = +-16.1 um with shields at
++-15.3 and +-16.9 um, 13 Via2 ties each; vcm1's at +-12.9 um, shields at +-12.1 and +-13.7,
+4 ties each; ibf's, moved to +-31.9 um, shields at +-31.1 and +-32.7, 7 and 9 ties), and a
+well-net shield track on each side of its tracks in each channel (21 shield tracks in the
+core in place of 9). The couplings, from signoff's extraction as `make extracted` merges it
+(build/extracted/giasdc_ota_merged.spice; the sum over the extraction's capacitors for
+each pair of nets):
+
+| nets | commit 5122fa9, fF | as drawn, fF |
+|---|---|---|
+| cmfb_o - ibf | 24.43 | 0.27 |
+| cmfb_o - vcm1 | 10.69 | 0.09 |
+| cmfb_o - o1n, o1p (each) | 3.38 | 0.43 |
+| cmfb_o - nbf | 0.93 | 0.23 |
+| cmfb_o - ibn | 0.44 | 0.06 |
+| cmfb_o - tail | 0.09 | 0.01 |
+| cmfb_i - o1n, o1p (each) | 0.42 | 0.17 |
+| cmfb_i - ibf, ibn, vcm1, tail, nbf | 0.005 at most | 0.005 at most |
+| cmfb_o - cmfb_i (the probe's two sides) | 0.26 | 0.13 |
+| cmfb_i - so (the slow path's amplifier output, M26's gate) | 6.99 | 0.27 |
+| cmfb_i - dd | 6.77 | 0.38 |
+| ibf - o1n, o1p (each) | 11.60 | 0.24 |
+| ibf - ibn | 8.91 | 0.65 |
+| ibf - tail | 3.73 | 3.58 |
+| vcm1 - vop, von (each) | 2.79 | 0.47 |
+| vcm1 - pf | 2.47 | 0.83 |
+| vcm1 - o1n, o1p (each; CA1, CA2 join them anyway) | 16.40 | 3.32 |
+
+Every coupling of cmfb_o or cmfb_i to ibf, ibn, vcm1, tail, nbf, o1n and o1p is under 0.5 fF.
+ibf - tail stays: 3.1 fF of it are inside MT's twelve 8/1 um units (Magic gives 0.257 fF
+between the gate and the drain of one such generator cell extracted alone: its drain strap
+beside its gate), the rest MT's drain risers. What remains largest on ibf is the common nets
+beside its RBF end in the lp row's lower channel, which must lie nearest the devices
+(vcmsl 2.33, vcms 1.64 fF), and vop, von 1.93 fF each; on vcm1, vocml 1.21 and nbf
+1.12 fF. The shields are load on the guarded nets: cmfb_o's wiring capacitance 135.3 fF in
+place of 115.1 (98.4 fF of it now to vss: what went to ibf, vcm1, o1n and o1p goes to the
+shields), cmfb_i 27.9 (29.7), ibf 144.6 (132.2, against CBF's 2.6 pF), vcm1 128.9 (104.6);
+o1n and o1p 175 fF each (164), vop and von 248 fF each (242), nbf 339 fF (336); 2389 fF in
+all in place of 2098, 372 fF more on vss. The cost in height: 9.6 um (next sections).
+
 ## Supply and output currents
 
 Currents at ff (1.32 V, 85 C, mos_ff, res_bcs, cap_bcs): an ngspice op of the OTA alone in the
@@ -163,7 +225,8 @@ kit's tech LEF (DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2 and Metal3 2 m
 Via2 0.4 mA a cut. Cut counts as Magic writes them into the GDS (Via2 of 0.19 um). That op
 was run on the netlist before RLR; RLR and CLP carry no DC current (vocml sits on vocm, as
 vcmsl on vcms), so the currents are those of the present netlist too (not rerun on the
-schematic; the IR-drop run below, on this drawing's extraction, draws 913.9 uA from vdd).
+schematic; the IR-drop run below, on the extraction of commit 5122fa9, draws 913.9 uA from
+vdd).
 
 | path | drawn | current at ff | limit | ratio |
 |---|---|---|---|---|
@@ -188,9 +251,11 @@ transient the average limits do not cover (not simulated on this circuit).
 
 IR drop at ff, from one extraction with resistance (outside CI): `signoff extract` with a copy
 of signoff/giasdc_ota.toml that adds `[[cell]] name = "giasdc_ota"`, `parasitics = "rc"`
-(of this drawing: 5201 resistor and 2054 capacitor lines in the netlist), then `python3
-layout/irdrop.py NETLIST` (the ota bench's closed loop, ibn 16 uA; 913.9 uA from vdd; the
-four figures round as they did on the drawing before RLR):
+(of the drawing of commit 5122fa9: 5201 resistor and 2054 capacitor lines in the netlist),
+then `python3 layout/irdrop.py NETLIST` (the ota bench's closed loop, ibn 16 uA; 913.9 uA
+from vdd; the four figures round as they did on the drawing before RLR; not rerun on this
+drawing, whose shields carry no current and whose supply grid, straps and widths are those
+of that drawing, its straps 9.6 um longer):
 
 | figure | mV |
 |---|---|
@@ -203,25 +268,32 @@ four figures round as they did on the drawing before RLR):
 
 From build/layout/giasdc_ota.gds as `make layout` writes it now:
 
-- core: 100.96 um x 265.07 um = 26761 um2 (signoff's giasdc_ota.area_um2), 0.7 % less than
-  the 100.96 x 266.81 um (26937 um2) of the drawing before RLR (commit 668be75), 3.2 % more
+- core: 100.96 um x 274.67 um = 27731 um2 (signoff's giasdc_ota.area_um2), 3.6 % more than
+  the 100.96 x 265.07 um (26761 um2) of the drawing before the guarded nets' shields (commit
+  5122fa9), 2.9 % more than the 100.96 x 266.81 um (26937 um2) of the drawing before RLR (commit 668be75), 3.2 % more
   than the 97.6 x 265.6 um (25924 um2) of the drawing of the netlist before MF1 to MF3,
   6.8 % more than the 108.6 x 230.8 um (25069 um2) of the drawing of the redesign's first
   netlist, and 88 % more than the 81.0 x 176.0 um (14257 um2) of the circuit before the
   redesign;
-- caps: 4915 um2 of plate, 18.4 % (CLP 36.6 x 36.6 um, 1340 um2; CBF 43.2 um, 1866 um2;
+- caps: 4915 um2 of plate, 17.7 % (CLP 36.6 x 36.6 um, 1340 um2; CBF 43.2 um, 1866 um2;
   CCMP, CCMN 2 x 21.2 um, 899 um2; CCP, CCN 2 x 15.2 um, 462 um2; CA1, CA2 2 x 13.2 um,
   348 um2);
-- resistors (34 segments with their heads: 30 rhigh, 4 rppd): 1269 um2, 4.7 %;
-- transistors (177 unit cells, dummies included): 3346 um2, 12.5 %;
-- the rest, about 64 %, is the routing channels, tap strips, tap rings, spacing, and the
+- resistors (34 segments with their heads: 30 rhigh, 4 rppd): 1269 um2, 4.6 %;
+- transistors (177 unit cells, dummies included): 3346 um2, 12.1 %;
+- the rest, about 66 %, is the routing channels, tap strips, tap rings, spacing, and the
   room beside the shorter devices of the wide rows.
 
 (Cells' areas are their bounding boxes in the GDS, summed over the top cell's instances.)
 
-Rows, tap strip to tap strip: sink_a, sink_b, sink_c 10.9, 10.9, 13.9 um; tail 18.7; pair
-31.3; lp 62.8; caps 49.9; second_a, second_b 17.8, 16.0; cmfbp 27.7 um. Against the drawing
-before RLR, the lp row alone changed: 1.7 um lower (62.8 in place of 64.5 um), since CLP at
+Rows, tap strip to tap strip: sink_a, sink_b, sink_c 10.9, 10.9, 13.9 um; tail 20.5; pair
+34.3; lp 63.4; caps 51.1; second_a, second_b 18.4, 16.6; cmfbp 29.5 um. Against the drawing
+before the guarded nets' shields (commit 5122fa9), 16 more track levels, 9.6 um: the tail
+row 11 below and 6 above in place of 9 and 5 (+1.8 um), the pair row 10 and 10 in place of 8
+and 7 (+3.0), the lp row 15 below (+0.6), the caps row 5 above (+1.2), each second-stage row
+5 above (+0.6 each), the cmfbp row 11 and 10 in place of 10 and 8 (+1.8); two of them (pair
+and caps rows, one above each) come from ibf's column, which the shields moved from x = -15.3
+to -31.9 um and whose tracks, longer, pack otherwise; the widths did not change. Against the
+drawing before RLR, the lp row alone changed: 1.7 um lower (62.8 in place of 64.5 um), since CLP at
 35.4 um no longer sets its height and RA1's and RCP's 50 um segments do, with two more tracks
 below it (14) and one less above (3); 82.6 um wide in place of 89.2 (RLR's four segments and
 four more gaps, against CLP 14.6 um narrower). The tail row (96.2
@@ -261,14 +333,17 @@ drawn as straight segments in series: its L is one segment, its units the number
 a segment longer than the tallest unit of its row makes the row taller. A resistor split into
 parallel halves is two entries of half its width (RDGA and RDGB for RDG): netgen adds the
 widths of parallel resistors of one length. Section 3 of the
-script holds four lists:
+script holds five lists:
 
 - `twins`: every pair of nets that are mirror images, P half first (vip vin, vop von, o1n
   o1p, zp zn today); a new pair of twin nets (a new differential node, ...) is added here,
   and the bench takes it from build/layout/giasdc_ota.twins;
 - `wide`: the nets that carry the output current (vop von);
 - `shielded` and `aggressors`: the first-stage outputs, and the CMFB's and the tail's nets
-  (patterns allowed, RLP_* and RLR_* for a resistor's nodes).
+  (patterns allowed, RLP_* and RLR_* for a resistor's nodes);
+- `guarded`: the nets drawn with supply shields on both sides of their tracks and columns,
+  each entry a set of nets that may lie beside each other (cmfb_o, cmfb_i, ibf, vcm1 today,
+  each a set of its own); each shield track costs a track level (0.6 um) in its channel.
 
 Each row must be its own mirror image with P and N exchanged: a P device faces its N twin
 (M1 faces M2, M7P M7N, RCP's segment K RCN's segment K), a common device faces itself, and
@@ -294,34 +369,34 @@ M24, MF2, MF3).
 
 ## Checks, as run
 
-`signoff run signoff/giasdc_ota.toml -j 2` (configuration of kind analog for this block alone),
-with build/netlist/giasdc_ota.spice and build/netlist/giasdc_bias.spice, after `make
-netlist`, replaced by the candidate's giasdc_ota and giasdc_bias subcircuits (the slow path
-with RLR, CLP between vcmsl and vocml, M22 on vocml) in the form of the schematic's netlist
-(xschem/ still holds the product's core; the redrawn schematic is to follow): DRC with the
-kit's KLayout deck: no violation; LVS (Magic extraction, netgen): 51 devices and 10 ports
-match uniquely; mirror_cap 2.42 % (85 pairs), met; the planted fault tests/faults/layout_pair_gates_swapped.patch (input
-pair gates exchanged in the device table), applied by signoff to a copy, is caught by lvs
-(o1n and o1p wired differently). The row ota_a0 gave no value, so the run's
-verdict was FAIL on that row alone: benches/ota.sp still wires the product's ibp port
-(eleven nodes on the candidate's ten ports; ngspice: "Too many parameters for subcircuit type
-giasdc_ota"). The bench follows the adopted core.
+On this drawing: `make netlist` (build/netlist/giasdc_ota.spice, the schematic's netlist,
+up to date), `make layout extracted`, then `signoff run signoff/giasdc_ota.toml -j 2`
+(configuration of kind analog for this block alone): SIGNOFF PASS. DRC with the kit's
+KLayout deck: no violation; LVS (Magic extraction, netgen): 51 devices and 10 ports match;
+mirror_cap 2.19 % (84 pairs; von-nbf against vop-nbf), met (at most 10 %); ota_a0 61.62 dB
+(tt), 61.08 dB (ss), 61.53 dB (ff), met (at least 60 dB); the planted fault
+tests/faults/layout_pair_gates_swapped.patch (input pair gates exchanged in the device
+table), applied by signoff to a copy, is caught by lvs (o1n and o1p wired differently);
+giasdc_ota.area_um2 27731. The drawing before the shields (commit 5122fa9) gave ota_a0
+61.6, 61.1 and 61.5 dB in the same bench. No other simulation was run on this drawing: the
+stage's benches (the CM loop's return ratio and step among them) were not rerun.
 
 The layout half of tests/faults/circuit_pair_m1_narrow.patch (M1 at 4 units of 5/2 um, its
 fingers in their places) was applied in a copy of the drawing before RLR: `make layout` draws
 it, DRC is clean, and LVS matches a netlist with M1 at w=20u and fails against the unpatched
 one (W=80 against 20); on this drawing, `git apply --check --include=layout/giasdc_ota.tcl`
-passes (not rebuilt). Its
+passes (not rebuilt; the shields changed no line of the device table). Its
 schematic hunk applies to the redrawn schematic of the record
 (docs/records/core_candidate/schematics.diff), where M1's line is as the candidate's, and
 xschem then netlists M1 at w=20u; its context lines are that record's and are to be re-cut
 against the adopted schematic.
 
-benches/ota.sp (the OTA alone, 1 pF of cap_cmim on each output, loop closed at DC by 1 GH)
-feeds ibn with 8 uA and sinks ibp; the candidate has no ibp, and its MBN has two units and
-takes 16 uA. With a copy of the bench (ibn 16 uA, no ibp) in a copy of the configuration
-(build/, not kept), on this drawing's extraction (`signoff sim COPY ota --corner C`) and on
-the schematic's netlist (the same with `--schematic`; tt and ff only):
+On the drawing of commit 5122fa9, while benches/ota.sp (the OTA alone, 1 pF of cap_cmim on
+each output, loop closed at DC by 1 GH) still fed ibn with 8 uA and sank ibp (the candidate
+has no ibp, and its MBN has two units and takes 16 uA), a copy of the bench (ibn 16 uA, no
+ibp) in a copy of the configuration (build/, not kept) gave, on that drawing's extraction
+(`signoff sim COPY ota --corner C`) and on the schematic's netlist (the same with
+`--schematic`; tt and ff only):
 
 | corner | a0_db extracted | gbw_mhz extracted | pm_deg extracted | vocm_err_mv extracted | a0_db / gbw_mhz / pm_deg / vocm_err_mv schematic |
 |---|---|---|---|---|---|
@@ -329,7 +404,7 @@ the schematic's netlist (the same with `--schematic`; tt and ff only):
 | ss 1.08 V 0 C | 61.1 | 139.5 | 5.9 | -1.1 | not run |
 | ff 1.32 V 85 C | 61.5 | 159.0 | 0.6 | -2.2 | 61.5 / 189.7 / -0.1 / -2.2 |
 
-The row ota_a0 asks a0_db >= 44 dB of the extracted layout at every corner. The phase margin
+The row ota_a0 asks a0_db >= 60 dB of the extracted layout at every corner. The phase margin
 that this bench prints (for a unity-gain loop around the 1 pF loads) is a few degrees on the
 schematic as on the layout: it belongs to the circuit in this bench, not to the drawing; the
 stage closes its loop otherwise and has its own stability rows, which were not rerun. The
@@ -338,10 +413,13 @@ all (the sum of the extraction's capacitors), the most on vss (1009 fF), vdd (35
 (336 fF: M5 and M8 across the core, the sinks over three rows), vop and von (242 fF each),
 o1n and o1p (164 fF each), sd (137 fF), ibf (132 fF), dd (131 fF), so (126 fF), cmfb_o
 (115 fF) and vcm1 (105 fF); the slow path's vcms 92, vcmsl 71, vocml 62 and vocm 46 fF
-(against CLP's 1.9 pF); pf 44 fF. These figures and the table were rerun on this drawing; the
+(against CLP's 1.9 pF); pf 44 fF. These figures and the table were rerun on that drawing; the
 drawing before RLR gave the same a0, phase margins and vocm_err to the digits shown, GBWs of
 153, 139 and 159 MHz extracted (181 and 190 MHz on the schematic) to 1 MHz, and 2059 fF of
-wiring capacitance.
+wiring capacitance. The present drawing has 2389 fF (vss 1381, vdd 405, nbf 339, vop and von
+248 each, o1n and o1p 175 each, ibf 145, sd 142, dd 136, cmfb_o 135, so 132, vcm1 129 fF;
+vcms 95, vcmsl 83, vocml 68, vocm 53 fF; pf 45 fF): 6 fF more on each output, 11 fF on each
+first-stage output; the table's GBW and phase margins were not rerun on it.
 
 ## In the stage
 
