@@ -1,3 +1,5 @@
+* Superseded: this core was adopted, grown further, in commit e7ba3c2 (design-notes.md notes 26
+* to 29); the product's netlist is xschem/giasdc_ota.sch. Kept as the record that notes 22 to 24 cite.
 * ota_candidate.spice -- a record, not part of the IP: the redesigned giasdc_ota and
 * giasdc_bias of design-notes.md notes 22 to 24, kept so that the next step starts from them.
 * The product's core is still xschem/giasdc_ota.sch. Written by hand; the figures in note 24

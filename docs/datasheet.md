@@ -15,83 +15,17 @@ Every figure below names the run that made it and whether it comes from the sche
 extracted core or the model. "Extracted core" means: giasdc_ota simulated from its drawn
 layout's extraction (Magic, capacitance only, parallel units merged: design-notes.md, note
 15), the other leaves (giasdc_bias, giasdc_mfb, giasdc_bank) from their schematics with
-estimated wire loads; the MFB, the banks and the bias are not drawn yet. "This revision's
-runs" are `signoff sim` runs on the working tree that followed commit 587d631: the circuit
-of the whole sign-off run of commit 350daf8, before the 10 MHz mode's C1 step (design-notes.md,
-note 20), which is off in the 20 MHz mode that those runs read; that run's table gave the same
-figures to the printed digits where both have them (gain, noise, power, dgain_inn1k_db). The
-table "Results at every corner" below is from the sign-off run of commit 9361dd7, with the step.
-
-## Pins
-
-| pin | type | direction | level or range | notes |
-|---|---|---|---|---|
-| vdd | supply | | 1.08 to 1.32 V (1.2 V typical) | |
-| vss | ground | | 0 V | |
-| inp | analog | in | 200 mVpp full scale, any DC level | AC-coupled (70 pF of cap_cmim); in the passband about 3.7 kohm (R1, rppd) to the OTA's virtual ground. Designed for a 500 ohm source, which counts in R1 (gain R3/R1 = 26 / 4.2 kohm) |
-| inn | analog | in | the preceding stage's quiet reference, any DC level | AC-coupled like inp; tie it to that reference through the same impedance as inp (500 ohm). Doubling its source resistance moves the gain by -0.41 dB (ac bench, dgain_inn1k_db, tt, extracted core, this revision's runs) |
-| outp, outn | analog | out | 1.2 Vpp differential full scale about vocm | drives the ADC's sampling switches, about 1 pF each (the benches' load: a bootstrapped NMOS switch and 1 pF of cap_cmim, 40 MS/s) |
-| vocm | analog | in | vdd/2, from the ADC | drives gates only; the benches feed it through 1 kohm with 10 pF |
-| iref | current | in (sunk) | 8 uA when bw10 = 0, 4 uA when bw10 = 1 | the pin sits 0.34 to 0.45 V above vss at 8 uA (NMOS diode 2/1 um; curves bench, operating point, ff 85 C to ss 0 C, extracted core); the source must follow bw10 |
-| bw10 | digital, static | in | CMOS level, 0 or vdd | 1 selects the 10 MHz mode (mode bank in); drives the mode bank's first inverter (PMOS 2/0.13, NMOS 1/0.13 um) |
-| cal | digital, static | in | CMOS level, 0 or vdd | 1 switches the calibration bank in (corner down by about 25 % in the 20 MHz mode), and with bw10 = 1 also the 10 MHz mode's C1 step (design-notes.md, note 20), so that the 10 MHz corner stays about half the 20 MHz one; drives the cal bank's first inverter and one input of a kit AND cell (sg13g2_and2_1), as bw10 |
-
-giasdc_cfg (rtl/giasdc_cfg.sv; the kit's standard cells, supplied from the same vdd):
-
-| pin | direction | function |
-|---|---|---|
-| clk | in | shift clock, up to 50 MHz; sdi is taken on its rising edge; stop it low between transfers |
-| rst_n | in | low: both registers cleared at once (asynchronous assert), bw10 = 0, cal = 0. Its release is synchronised to clk: the two clk edges after rst_n rises shift nothing |
-| sdi | in | serial data, bw10 first, then cal |
-| sdo | out | the first bit of the channel's frame (shift register bit 1): to the next channel's sdi |
-| le | in | rising edge: the shift register is copied to the outputs (it is the output register's clock; no clk edge needed). While le is high, clk edges are ignored |
-| bw10, cal | out | to the stage's pins |
-
-## Modes
-
-| mode | bw10 | iref | low-pass corner at tt, 27 C, cal 0 / cal 1 | supply current at tt, 27 C (iref included) | power at 1.2 V |
-|---|---|---|---|---|---|
-| 20 MHz | 0 | 8 uA | 22.41 / 16.87 MHz | 773.8 uA | 0.929 mW (power bench: 0.930 mW) |
-| 10 MHz | 1 | 4 uA | 11.49 / 9.07 MHz | 438.8 uA | 0.527 mW |
-
-Sources: curves bench at tt 27 C (this revision's runs, extracted core; the
-supply current at the operating point with the ADC front ends held in track); the power
-bench figure is its transient average in the 20 MHz mode with the ADC clocked (`signoff
-sim ... power --corner tt`, extracted core, this revision's runs). In both modes: gain at
-2 MHz 15.38 to 15.48 dB, high-pass corner 502 kHz (20 MHz mode, cal 0), at tt 27 C.
-
-The calibration bit is chosen once per part by the rule of architecture.md section 4: at the
-test temperature (27 C) and the part's process and supply, in the 20 MHz mode, the bit whose
-low-pass corner lies nearer 20 MHz on a log scale is kept, then held at every temperature and
-in both modes. On this revision's runs the rule keeps cal = 0 at tt and ss and cal = 1 at ff
-(figure 3 and its table).
-
-## Configuration sequence
-
-From the load rule in rtl/giasdc_cfg.sv and its benches (tb/giasdc_cfg_tb.sv: two channels
-in a chain at 50 MHz; tb/giasdc_cfg_reset_tb.sv: no unknown output after reset, on the RTL and on the routed gate netlist with the kit's cell models in Icarus):
-
-1. At power-up, hold rst_n low (clk may be stopped): every channel is in the 20 MHz mode with
-   cal = 0; set iref to 8 uA.
-2. Release rst_n with clk stopped low, then give two rising clk edges; their data are ignored.
-3. Shift the frames in, one bit on each rising clk edge (sdi set before the edge): for each
-   channel bw10 then cal, the channel farthest down the chain first; N channels take 2N
-   edges. Stop clk low.
-4. Raise le: every channel takes its frame (bw10, cal) at once; lower le.
-5. Make iref follow bw10: 4 uA in the 10 MHz mode, 8 uA in the 20 MHz mode. The cfg bench
-   (benches/cfg.sp) lowers it in a 20 ns ramp from le's rising edge.
-
-The benches run this sequence at transistor level with the register's routed gate netlist
-(build/flow/giasdc_cfg.spice): func loads the 20 MHz mode, cfg the 10 MHz mode. How long the
-stage takes to settle after a change of mode is not measured yet.
+estimated wire loads; the MFB, the banks and the bias are not drawn yet. The core is the
+redesigned one of design-notes.md notes 22 to 29 (no ibp pin on giasdc_ota; giasdc_bias feeds
+ibn 16 uA in the 20 MHz mode). The table "Results at every corner" and the figures below that name
+it come from the whole sign-off run in `.ci/run` on a clean clone of commit e7ba3c2 (52.8 min,
+SIGNOFF OPEN with cm_step and sfdr_53 open); the curves name their own runs.
 
 ## Area
 
-- Drawn core giasdc_ota (the OTA with its CMFB): 81.0 x 176.0 um = 0.0143 mm2 with its
-  routing, supply straps and mirrored wiring (docs/layout.md, from build/layout/giasdc_ota.gds;
-  79.9 x 159.1 um before the mirrored routing, the drawing that the shares below were read from). Its slow CMFB path's 3.75 pF
-  capacitor fills 20.6 %, transistors 9.0 %, the routing channels, taps and spacing about
-  54 %.
+- Drawn core giasdc_ota (the OTA with its CMFB, the redesigned core of design-notes.md notes
+  22 to 29): 100.96 x 274.67 um = 0.0277 mm2 with its routing, supply straps, mirrored
+  wiring and the guards of note 29 (docs/layout.md, from build/layout/giasdc_ota.gds).
 - Devices of the whole stage (footprints of the kit's PCell outlines from the leaves'
   netlists, no routing; design-notes.md, note 14, schematic): 0.110 mm2 before the 10 MHz
   mode's C1 step (about 0.005 mm2 more, note 20), of which 0.108 mm2
@@ -112,45 +46,51 @@ sign-off run inside `.ci/run` on a clean clone of commit 9361dd7.
 
 <!-- results_table.py: begin -->
 
-Generated by tools/results_table.py from `signoff run signoff/giasdc.toml in .ci/run on a clean clone of commit 9361dd7 (39.0 min on 8 cores, with a crossings run beside it), corners tt, ss, ff with each row's at points` (build/signoff/giasdc/spec/values.csv).
+Generated by tools/results_table.py from `signoff run signoff/giasdc.toml in .ci/run on a clean clone of commit e7ba3c2 with an empty HOME (52.8 min on 8 cores, 337 CPU-min), corners tt, ss, ff with each row's at points` (build/signoff/giasdc/spec/values.csv).
 
 | row | figure (bench.name) | limit | unit | tt | ss | ff | worst (at) | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_2m | ac.gain_2m_db | 14.5 to 16.5 | dB | 15.35 to 15.49 | 15.53 to 15.66 | 15.12 to 15.4 | 15.12 (ff temp=85 vdd=1.08) | giasdc_ota extracted, other leaves schematic | met |
-| fc_20m | ac.fc_lp_mhz | 16 to 25 | MHz | 21.38 to 22.87 | 17.25 to 18.38 | 20.51 to 21.75 | 17.25 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
-| noise | noise.vn_in_uvrms | <= 150 | uVrms | 88.95 to 106.4 | 96.21 to 115.1 | 87.28 to 105.1 | 115.1 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
-| noise_typ (stretch) | noise.vn_in_uvrms | <= 117 | uVrms | 94.46 | - | - | 94.46 (tt) | giasdc_ota extracted, other leaves schematic | met |
-| sfdr | sfdr.sfdr_dbc | >= 45 | dBc | 54.05 to 54.68 | 49.62 to 51.23 | 57.11 to 57.2 | 49.62 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
-| pm_dm | stab.pm_dm_deg | >= 55 | deg | 96.3 to 108 | 99.28 to 110.3 | 94.62 to 107.4 | 94.62 (ff temp=85) | giasdc_ota extracted, other leaves schematic | met |
-| pm_cm | stab.pm_cm_deg | >= 45 | deg | 52.88 to 55.08 | 54.62 to 58.08 | 51.01 to 53.17 | 51.01 (ff temp=0) | giasdc_ota extracted, other leaves schematic | met |
-| offset | offset.vos_out_mv | -40 to 40 | mV | -2.872 to 2.589 | - | - | -2.872 (tt, 3sigma of 30 samples) | giasdc_ota extracted, other leaves schematic | met |
-| power | power.p_mw | <= 1.2 | mW | 0.9299 | - | - | 0.9299 (tt) | giasdc_ota extracted, other leaves schematic | met |
-| function_typ | func.vout_diff_vpp | 1.06 to 1.34 | V | 1.178 | - | - | 1.178 (tt) | giasdc_ota extracted, other leaves schematic | met |
-| function | func.vout_diff_vpp | 1.06 to 1.34 | V | 1.178 | 1.199 | 1.146 | 1.146 (ff) | giasdc_ota extracted, other leaves schematic | met |
-| startup | startup.settle_us | <= 10 | us | 1.831 to 2.156 | 2.631 to 3.106 | 1.156 to 1.381 | 3.106 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
-| model_noise | model.noise_err_db | -1.5 to 1.5 | dB | 0.1187 | 0.1153 | 0.1101 | 0.1187 (tt) | model | met |
-| model_snr (stretch) | model.snr_db | >= 55 | dB | 54.71 | 55.75 | 54 | 54 (ff) | model | missed (2 of 3) |
+| gain_2m | ac.gain_2m_db | 14.5 to 16.5 | dB | 15.68 to 16.09 | 15.85 to 16 | 15.4 to 15.76 | 16.09 (tt temp=85 vdd=1.08) | giasdc_ota extracted, other leaves schematic | met |
+| fc_20m | ac.fc_lp_mhz | 16 to 25 | MHz | 18.08 to 19.1 | 19.41 to 20.89 | 22.91 to 24.4 | 24.4 (ff temp=0) | giasdc_ota extracted, other leaves schematic | met |
+| noise | noise.vn_in_uvrms | <= 150 | uVrms | 102.7 to 125.8 | 103.4 to 125.7 | 92.84 to 114.1 | 125.8 (tt temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| noise_typ (stretch) | noise.vn_in_uvrms | <= 117 | uVrms | 109.8 | - | - | 109.8 (tt) | giasdc_ota extracted, other leaves schematic | met |
+| sfdr | sfdr.sfdr_dbc | >= 45 | dBc | 49.22 to 49.23 | 45.71 to 46.56 | 50.17 to 50.66 | 45.71 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| pm_dm | stab.pm_dm_deg | >= 55 | deg | 59.53 to 84.99 | 62.92 to 86.6 | 55.37 to 82.09 | 55.37 (ff temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| pm_cm | stab.pm_cm_deg | >= 45 | deg | 69.62 to 78.8 | 68.68 to 77.12 | 68.76 to 79.67 | 68.68 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| offset | offset.vos_out_mv | -40 to 40 | mV | -1.918 to 1.948 | - | - | 1.948 (tt, 3sigma of 30 samples) | giasdc_ota extracted, other leaves schematic | met |
+| power | power.p_mw | <= 1.2 | mW | 1.048 | - | - | 1.048 (tt) | giasdc_ota extracted, other leaves schematic | met |
+| function_typ | func.vout_diff_vpp | 1.06 to 1.34 | V | 1.281 | - | - | 1.281 (tt) | giasdc_ota extracted, other leaves schematic | met |
+| function | func.vout_diff_vpp | 1.06 to 1.34 | V | 1.281 | 1.273 | 1.243 | 1.281 (tt) | giasdc_ota extracted, other leaves schematic | met |
+| startup | startup.settle_us | <= 10 | us | 0.931 to 1.606 | 1.381 to 2.631 | 0.431 to 1.131 | 2.631 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
+| model_noise | model.noise_err_db | -1.5 to 1.5 | dB | 0.1369 | 0.1359 | 0.2068 | 0.2068 (ff) | model | met |
+| model_snr (stretch) | model.snr_db | >= 55 | dB | 54.34 | 54.52 | 52.67 | 52.67 (ff) | model | missed (3 of 3) |
 | logic_bench | logic.failures | <= 0 | count | 0 | - | - | 0 (tt) | RTL (Icarus) | met |
 | logic_reset | logic.unknown_outputs | <= 0 | count | 0 | - | - | 0 (tt) | RTL (Icarus) | met |
 | flow_violations | flow.violations | <= 0 | count | 0 | - | - | 0 (tt) | gate netlist (OpenROAD flow) | met |
 | flow_setup | flow.setup_slack_ns | >= 0 | ns | 4.325 | - | - | 4.325 (tt) | gate netlist (OpenROAD flow) | met |
 | flow_hold | flow.hold_slack_ns | >= 0 | ns | 0.0723 | - | - | 0.0723 (tt) | gate netlist (OpenROAD flow) | met |
-| fc_hp | ac.fc_hp_khz | 400 to 650 | kHz | 496.9 to 504.2 | 421.8 to 428.6 | 590.2 to 598.2 | 421.8 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
-| overload_recover | overload.recover_ns | <= 1000 | ns | 756.2 | 831.2 | 656.2 | 831.2 (ss) | giasdc_ota extracted, other leaves schematic | met |
-| dr1_inn_source | ac.dgain_inn1k_db | -0.55 to -0.3 | dB | -0.4146 | - | - | -0.4146 (tt) | giasdc_ota extracted, other leaves schematic | met |
-| dr5_mode_ratio | ac.fc_ratio_10m | 0.45 to 0.55 |  | - | 0.5107 | - | 0.5107 (ss) | giasdc_ota extracted, other leaves schematic | met |
-| mode10_ratio | ac.fc_ratio_10m | 0.45 to 0.55 |  |  |  |  |  |  | not measured |
-| startup_gnd | startup.settle_gnd_us | <= 10 | us | 3.531 to 4.906 | 6.281 to 8.081 | 1.881 to 2.731 | 8.081 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
-| startup_low | startup.settle_low_us | <= 10 | us | 2.231 to 2.581 | 2.981 to 3.456 | 1.581 to 1.881 | 3.456 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
-| cm_rest | cm.cm_rest_mv | -20 to 20 | mV | -6.375 to 14.68 | -7.07 to 13.7 | - | 14.68 (tt temp=85, 3sigma of 30 samples) | giasdc_ota extracted, other leaves schematic | met |
-| cm_rest_10m | cm.cm_rest_10m_mv | -20 to 20 | mV | -6.978 to 13.76 | -7.541 to 13.1 | - | 13.76 (tt temp=85, 3sigma of 30 samples) | giasdc_ota extracted, other leaves schematic | met |
-| cm_relax | cm.cm_pp_mv | <= 10 | mV | 2.569e-08 to 0.0003689 | 1.706e-08 to 0.0002301 | - | 0.0003689 (tt temp=0 sample 7) | giasdc_ota extracted, other leaves schematic | met |
-| pm_cm_50 | stab.pm_cm_deg | >= 50 | deg | 52.88 to 55.08 | 54.62 to 58.08 | 51.01 to 53.17 | 51.01 (ff temp=0) | giasdc_ota extracted, other leaves schematic | met |
-| dr3_cmfb_gain | stab.lg_cmfb_db | >= 30 | dB | 52.77 to 55.93 | 53.44 to 56.4 | 51.26 to 55.23 | 51.26 (ff temp=85) | giasdc_ota extracted, other leaves schematic | met |
-| dr3_probe | stab.dr3_probe_err_db | -3 to 3 | dB | -31.18 to -28.77 | -33.49 to -31.51 | -29.35 to -25.92 | -33.49 (ss temp=0) | giasdc_ota extracted, other leaves schematic | missed (12 of 12) |
-| cfg_mode_10m | cfg.g10_rel_db | -5 to -1.1 | dB | -2.1 | -3.612 | -1.976 | -1.976 (ff) | giasdc_ota extracted, other leaves schematic | met |
-| cfg_bw10_level | cfg.cfg_bw10_err_pct | <= 10 | % | 8.802e-06 | 5.546e-07 | 0.0001858 | 0.0001858 (ff) | giasdc_ota extracted, other leaves schematic | met |
-| cfg_cal_level | cfg.cfg_cal_err_pct | <= 10 | % | 7.531e-06 | 1.359e-06 | 0.0001857 | 0.0001857 (ff) | giasdc_ota extracted, other leaves schematic | met |
+| fc_hp | ac.fc_hp_khz | 400 to 650 | kHz | 515.1 to 519.5 | 439.2 to 443.3 | 607.6 to 612.2 | 612.2 (ff temp=0) | giasdc_ota extracted, other leaves schematic | met |
+| overload_recover | overload.recover_ns | <= 1000 | ns | 756.2 | 881.2 | 656.2 | 881.2 (ss) | giasdc_ota extracted, other leaves schematic | met |
+| dr1_inn_source | ac.dgain_inn1k_db | -0.55 to -0.3 | dB | -0.4118 | - | - | -0.4118 (tt) | giasdc_ota extracted, other leaves schematic | met |
+| dr5_mode_ratio | ac.fc_ratio_10m | 0.45 to 0.55 |  | - | 0.4888 | - | 0.4888 (ss) | giasdc_ota extracted, other leaves schematic | met |
+| mode10_ratio | ac.fc_ratio_10m | 0.45 to 0.55 |  | 0.502 | 0.4888 | 0.5039 | 0.4888 (ss) | giasdc_ota extracted, other leaves schematic | met |
+| startup_gnd | startup.settle_gnd_us | <= 10 | us | 1.531 to 3.106 | 2.656 to 4.706 | 0.731 to 1.781 | 4.706 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
+| startup_low | startup.settle_low_us | <= 10 | us | 1.781 to 2.606 | 2.381 to 3.656 | 1.331 to 1.831 | 3.656 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
+| cm_rest | cm.cm_rest_mv | -20 to 20 | mV | -6.297 to 3.363 | -6.033 to 3.781 | - | -6.297 (tt temp=85, 3sigma of 30 samples) | giasdc_ota extracted, other leaves schematic | met |
+| cm_rest_10m | cm.cm_rest_10m_mv | -20 to 20 | mV | -6.621 to 3.661 | -6.412 to 4.11 | - | -6.621 (tt temp=85, 3sigma of 30 samples) | giasdc_ota extracted, other leaves schematic | met |
+| cm_relax | cm.cm_pp_mv | <= 10 | mV | 7.805e-08 to 5.489e-06 | 8.97e-08 to 2.383e-05 | - | 2.383e-05 (ss temp=85 sample 2) | giasdc_ota extracted, other leaves schematic | met |
+| pm_cm_50 | stab.pm_cm_deg | >= 50 | deg | 69.62 to 78.8 | 68.68 to 77.12 | 68.76 to 79.67 | 68.68 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| pm_cm_55 | stab.pm_cm_deg | >= 55 | deg | 69.62 to 78.8 | 68.68 to 77.12 | 68.76 to 79.67 | 68.68 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| cm_step | cmstep.cmstep_overshoot_pct | <= 15 | % | 27.25 to 28.61 | 26.11 to 29.24 | 29.42 to 31.66 | 31.66 (ff temp=85) | giasdc_ota extracted, other leaves schematic | missed (6 of 6) |
+| tail_sat_sfdr | sfdr.tail_sat_mv | >= 50 | mV | 140.8 to 141.3 | 62.77 to 63.93 | 215.7 to 218.5 | 62.77 (ss temp=0) | giasdc_ota extracted, other leaves schematic | met |
+| sfdr_53 | sfdr.sfdr_dbc | >= 53 | dBc | 49.22 to 49.23 | 45.71 to 46.56 | 50.17 to 50.66 | 45.71 (ss temp=85) | giasdc_ota extracted, other leaves schematic | missed (6 of 6) |
+| dr3_cmfb_gain | stab.lg_cmfb_db | >= 30 | dB | 44.63 to 47.67 | 43.89 to 47.38 | 45.44 to 48.16 | 43.89 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| dr3_probe | stab.dr3_probe_err_db | -3 to 3 | dB | -0.1127 to 0.4211 | 0.1316 to 0.6327 | -0.2864 to 0.2593 | 0.6327 (ss temp=85) | giasdc_ota extracted, other leaves schematic | met |
+| logic_reset_gates | logic.gates_unknown_outputs | <= 0 | count | 0 | - | - | 0 (tt) | routed gate netlist (Icarus, the kit's cell models) | met |
+| logic_bench_gates | logic.gates_failures | <= 0 | count | 0 | - | - | 0 (tt) | routed gate netlist (Icarus, the kit's cell models) | met |
+| cfg_mode_10m | cfg.g10_rel_db | -5 to -1.1 | dB | -3.737 | -2.93 | -1.285 | -1.285 (ff) | giasdc_ota extracted, other leaves schematic | met |
+| cfg_bw10_level | cfg.cfg_bw10_err_pct | <= 10 | % | 1.225e-05 | 7.69e-07 | 0.0001864 | 0.0001864 (ff) | giasdc_ota extracted, other leaves schematic | met |
+| cfg_cal_level | cfg.cfg_cal_err_pct | <= 10 | % | 1.221e-05 | 1.464e-06 | 0.0001864 | 0.0001864 (ff) | giasdc_ota extracted, other leaves schematic | met |
 | cfg_gates_load | cfg_gates.cfg_ok | >= 1 | count | 1 | 1 | 1 | 1 (tt) | giasdc_cfg's routed gate netlist alone | met |
 
 <!-- results_table.py: end -->
@@ -199,19 +139,19 @@ The figures of the same runs (written by tools/datasheet_plots.py):
 
 Generated by tools/datasheet_plots.py from the runs of benches/curves.sp (build/datasheet/curves.tt, build/datasheet/curves.ss, build/datasheet/curves.ff); giasdc_ota extracted; giasdc_bank, giasdc_bias, giasdc_mfb, sg13g2_and2_1 schematic.
 
-Runs: tt: `signoff sim signoff/datasheet/giasdc_curves.toml curves --corner tt --at temp=0,27,85 -j 1 --out build/datasheet/curves.tt`, commit ec313f14dcf2; ss: `signoff sim signoff/datasheet/giasdc_curves.toml curves --corner ss --at temp=0,27,85 -j 1 --out build/datasheet/curves.ss`, commit ec313f14dcf2; ff: `signoff sim signoff/datasheet/giasdc_curves.toml curves --corner ff --at temp=0,27,85 -j 1 --out build/datasheet/curves.ff`, commit ec313f14dcf2.
+Runs: tt: `signoff sim signoff/datasheet/giasdc_curves.toml curves --corner tt --at temp=0,27,85 -j 1 --out build/datasheet/curves.tt`, commit e7ba3c2eaf91; ss: `signoff sim signoff/datasheet/giasdc_curves.toml curves --corner ss --at temp=0,27,85 -j 1 --out build/datasheet/curves.ss`, commit e7ba3c2eaf91; ff: `signoff sim signoff/datasheet/giasdc_curves.toml curves --corner ff --at temp=0,27,85 -j 1 --out build/datasheet/curves.ff`, commit e7ba3c2eaf91.
 
 | corner | vdd (V) | temp (C) | fc cal 0 (MHz) | fc cal 1 (MHz) | fc 10 MHz mode cal 0 / 1 (MHz) | gain at 2 MHz, 20 MHz mode cal 0 / 1 (dB) | gain at 2 MHz, 10 MHz mode cal 0 / 1 (dB) | noise at 1 / 10 MHz, cal 0 (nV/rtHz) | noise at 1 / 10 MHz, cal 1 (nV/rtHz) | supply current, 20 / 10 MHz mode (uA) | rule's bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 0 | 22.87 | 17.14 | 11.69 / 9.226 | 15.39 / 15.41 | 15.47 / 15.68 | 20.17 / 19.52 | 20.3 / 20.69 | 771.4 / 435.9 | - |
-| tt | 1.2 | 27 | 22.41 | 16.87 | 11.49 / 9.074 | 15.38 / 15.41 | 15.46 / 15.68 | 21.46 / 20.7 | 21.6 / 21.98 | 773.8 / 438.8 | 0 |
-| tt | 1.2 | 85 | 21.38 | 16.24 | 11.05 / 8.743 | 15.38 / 15.4 | 15.45 / 15.68 | 24.29 / 23.28 | 24.45 / 24.78 | 780.2 / 445.6 | - |
-| ss | 1.08 | 0 | 18.38 | 13.81 | 9.385 / 7.422 | 15.55 / 15.57 | 15.61 / 15.89 | 21.03 / 20.97 | 21.18 / 22.62 | 675.3 / 372.1 | - |
-| ss | 1.08 | 27 | 18.03 | 13.6 | 9.235 / 7.306 | 15.54 / 15.56 | 15.6 / 15.89 | 22.36 / 22.24 | 22.52 / 24.03 | 681.4 / 377.3 | 0 |
-| ss | 1.08 | 85 | 17.25 | 13.12 | 8.908 / 7.054 | 15.53 / 15.54 | 15.57 / 15.87 | 25.23 / 24.99 | 25.42 / 27.1 | 695.1 / 388.7 | - |
-| ff | 1.32 | 0 | 29.02 | 21.75 | 14.89 / 11.68 | 15.15 / 15.17 | 15.24 / 15.4 | 19.35 / 18.23 | 19.47 / 19.04 | 867.6 / 500.8 | - |
-| ff | 1.32 | 27 | 28.4 | 21.38 | 14.62 / 11.48 | 15.15 / 15.17 | 15.24 / 15.4 | 20.61 / 19.35 | 20.74 / 20.23 | 865.6 / 500.9 | 1 |
-| ff | 1.32 | 85 | 26.99 | 20.51 | 14.01 / 11.04 | 15.14 / 15.17 | 15.23 / 15.4 | 23.43 / 21.8 | 23.56 / 22.84 | 863.9 / 502.5 | - |
+| tt | 1.2 | 0 | 25.98 | 19.1 | 12.8 / 9.591 | 15.65 / 15.68 | 15.77 / 16.01 | 19.54 / 20.66 | 19.66 / 22.05 | 849.4 / 490.1 | - |
+| tt | 1.2 | 27 | 25.37 | 18.8 | 12.6 / 9.439 | 15.66 / 15.69 | 15.78 / 16.03 | 20.77 / 22.02 | 20.9 / 23.54 | 873.2 / 508.4 | 1 |
+| tt | 1.2 | 85 | 23.97 | 18.08 | 12.14 / 9.106 | 15.7 / 15.73 | 15.81 / 16.08 | 23.49 / 25.07 | 23.61 / 26.88 | 922.6 / 546.9 | - |
+| ss | 1.08 | 0 | 20.89 | 15.29 | 10.21 / 7.687 | 15.85 / 15.88 | 15.96 / 16.3 | 20.44 / 22.38 | 20.58 / 24.32 | 679.2 / 378.4 | - |
+| ss | 1.08 | 27 | 20.43 | 15.06 | 10.05 / 7.567 | 15.87 / 15.89 | 15.97 / 16.32 | 21.7 / 23.84 | 21.85 / 25.96 | 705.9 / 397.7 | 0 |
+| ss | 1.08 | 85 | 19.41 | 14.53 | 9.698 / 7.308 | 15.89 / 15.92 | 16 / 16.36 | 24.43 / 27.08 | 24.6 / 29.61 | 762.4 / 439.1 | - |
+| ff | 1.32 | 0 | 32.78 | 24.4 | 16.43 / 12.18 | 15.37 / 15.4 | 15.49 / 15.67 | 18.71 / 19.18 | 18.82 / 20.16 | 1031 / 612.1 | - |
+| ff | 1.32 | 27 | 31.9 | 23.99 | 16.16 / 11.98 | 15.39 / 15.42 | 15.51 / 15.69 | 19.92 / 20.46 | 20.03 / 21.53 | 1050 / 627.8 | 1 |
+| ff | 1.32 | 85 | 29.86 | 22.91 | 15.51 / 11.55 | 15.43 / 15.46 | 15.55 / 15.74 | 22.73 / 23.44 | 22.78 / 24.66 | 1089 / 660.8 | - |
 
 <!-- datasheet_plots.py: end -->
 
@@ -242,11 +182,11 @@ run or file.
 | | 40 nm published | giasdc on SG13G2 | why |
 |---|---|---|---|
 | supply, VOCM | 1.1 V; 0.55 V | 1.08 to 1.32 V; vdd/2 from the ADC | the specification |
-| MOS devices | LVT devices; OTA at L 0.4 and 0.8 um | sg13_lv_nmos and sg13_lv_pmos; input and CMFB pairs, mirrors at L 1 um, loads 0.5 um, second stage 0.13 um (build/netlist/giasdc_ota.spice) | on SG13G2 the threshold falls with L (NMOS 0.50 V at 0.13 um, 0.20 V at 10 um long): long pairs work in weak inversion with tail headroom at 1.08 V and 0 C; pair area for offset |
-| input pair | 12.8/0.4 um x4 (51 um wide), 27.7 uA each, gm/ID 22.6 | 60/1 um (16 fingers), 48 uA each, weak inversion, gm about 1 mS; sigma(Vth) about 0.5 mV | the noise budget (OTA <= 6 nV/rtHz, architecture.md section 5) and the offset row (OTA sigma under about 2 mV with noise gain near 7) |
-| second stage | 12.8/0.4 um x6 (M6, M8), 186 uA a side, current sources 12.8/0.8 um x6 | PMOS common source 40/0.13 um (8 fingers), sinks 30 x 2/1 um, 240 uA a side (about 285 uA at vdd/2) | slew rate 100 V/us into about 2 pF a side (1 pF sampling capacitor, C2, banks, Miller Cc) plus R3's current (design review DR-10) |
-| Miller compensation | 253 fF, 3.1 kohm | 0.3 pF cap_cmim (14 x 14 um), about 780 ohm rppd | GBW about gm1/(2 pi Cc); OTA alone: 257 MHz, A0 46.9 dB, 1 pF load (ota bench, extracted, tt; docs/layout.md) |
-| CMFB | one path: RCM 46 kohm, CCM 120 fF, error pair in weak inversion with PMOS diode loads | two paths: sensing 2 x 39 kohm rppd with 0.6 pF, a degenerated fast pair (16 kohm) and an undegenerated slow pair behind a 100 kHz low-pass (rhigh about 440 kohm, 3.75 pF) | the CM loop's margin (notes 6, 9, 13) and its DC accuracy on mismatched dies: the first cut's CM relaxed on 1 of 30 dies (note 11) |
+| MOS devices | LVT devices; OTA at L 0.4 and 0.8 um | sg13_lv_nmos and sg13_lv_pmos; input pair at L 2 um, mirrors and CMFB pairs at L 1 um, first-stage loads 0.7 um, second stage 0.35 um, sinks 2 um (build/netlist/giasdc_ota.spice) | on SG13G2 the threshold falls with L (NMOS 0.50 V at 0.13 um, 0.20 V at 10 um long): long pairs work in weak inversion with tail headroom at 1.08 V and 0 C; the second stage's lengths give the OTA its 60 dB (design review R3-2) |
+| input pair | 12.8/0.4 um x4 (51 um wide), 27.7 uA each, gm/ID 22.6 | 80/2 um (four 20 um fingers: the narrow-width effect raises Vth), about 54 uA each at tt 27 C, weak inversion, gm about 0.92 mS (schematic op, design-notes.md note 26) | the noise budget (OTA <= 6 nV/rtHz, architecture.md section 5) and the offset row |
+| second stage | 12.8/0.4 um x6 (M6, M8), 186 uA a side, current sources 12.8/0.8 um x6 | PMOS common source 142.8/0.35 um (34 fingers), its current set by the first stage's CM level through the CM-diode loads (56/0.7 um), about 262 uA a side at tt 27 C; NMOS sinks 200/2 um (40 fingers) on a feed-forward from a replica of M6 and a fixed current, the CMFB's sources M6C supplying the rest (notes 22 to 26) | slew into about 2 pF a side plus R3's current (DR-10); the input CM kept out of the output CM (DR-3) |
+| Miller compensation | 253 fF, 3.1 kohm | 0.3 pF cap_cmim (14 x 14 um), about 780 ohm rppd | OTA alone: A0 61.1 to 61.6 dB, GBW 153 MHz at tt, 1 pF load (ota bench, extracted, signoff/giasdc_ota.toml; docs/layout.md) |
+| CMFB | one path: RCM 46 kohm, CCM 120 fF, error pair in weak inversion with PMOS diode loads | at the outputs: sensing 2 x rhigh 444 kohm with 2 x 0.6 pF; a fast pair (20/1 um, 32 uA a side, 0.3 kohm between its sources) into the cmfb_o diode and a PMOS source M6C on each output (ratio 6); a slow five-transistor amplifier on the difference vcms - vocm low-passed near 100 kHz (rhigh on each gate, 1.9 pF between them) | DR-3 as worded and the CM loop's margin (notes 22 to 29); the CM at the signal frequency (note 26) |
 | resistor type | p+ poly without silicide | rppd (the kit's p+ poly, 260 ohm/sq, spread 235 to 285, TC1 170 ppm/K); rhigh only in the CMFB's slow low-pass | the specification names rppd; rhigh's spread is large |
 | R1 / R2 / R3 | 6 / 6 / 36 kohm | 4.2 (3.7 on chip + 500 ohm source) / 2.9 / 26 kohm | noise with its frequency-dependent gains (DR-9); R3/R1 = 6 |
 | C1 / C2, Q | 1.5 pF / 160 fF; Q 0.58 (Bessel) | 2.0 pF / 172 fF cap_cmim; Q about 0.65 | the specification's Q near 0.7; the OTA shares the corner (DR-8) |
@@ -254,10 +194,10 @@ run or file.
 | coupling capacitors | 24 pF MOM on inp only | 70 pF cap_cmim on each input (11 x 65 x 65 um), 0.093 mm2 for both | the specification names cap_cmim; the kit's models have no MOM capacitor (cap_cmim and cap_rfcmim, libs.tech/ngspice/models/capacitors_mod.lib). Both inputs are coupled so the DC feedback is symmetric (DR-4), and the high-pass corner is then 1/(2 pi R1 Cc) on each side: with R1 = 4.2 kohm, chosen for noise, 0.5 MHz needs about 70 pF (note 5, 7). Scaling R1, R2, R3 up by 1.2 and the capacitors down would save 17 % of the MFB's MIM for 7.6 % more noise (note 14) |
 | input impedance | 12 kohm (11.8 post-layout) | about 3.7 kohm in the passband | the lower R1 |
 | bias current | 8 uA (4 uA in the 10 MHz mode); 4 to 14 uA swept | 8 uA, 4 uA in the 10 MHz mode | as published; iref follows bw10 |
-| swing | 1.2 Vpp target; 1.11 (post-layout), 1.16 Vpp (measured) | 1.2 Vpp; func row 1.175 V at tt, 1.143 to 1.196 V over the corners (schematic, whole run on commit 93b143b; README) | the ADC's full scale |
-| noise (integrated) | 117 uVrms post-layout (28 nV/rtHz); 99.7 to 113 measured | 94.3 uVrms at tt, 27 C; 87.2 to 114.8 over the corners at 0 and 85 C (noise bench, extracted core, this revision's runs); 21.5 nV/rtHz at 1 MHz (curves) | smaller resistors and a stronger input pair |
-| low-pass corner | 10, 18 MHz post-layout (12, 30 uncalibrated); 9, 17.5 MHz measured | 20 MHz mode 17.25 to 22.87 MHz with the rule's bit, 10 MHz mode 11.5 / 9.1 MHz at tt (figure 3, curves) | |
-| SFDR, 200 mVpp, 6 MHz | 55 dB post-layout; 53.1 dB measured | 54.75 to 55.51 dBc at tt (schematic, commit 93b143b); 49.65 dBc at ss, 85 C (extracted core, note 16) | |
-| phase margin | 106 deg DM; CM 49 deg above 0.8 pF | DM 93.8 to 108.5 deg, CM 51.1 to 58.2 deg (stab bench, extracted core, tt, ss, ff at 0 and 85 C; README) | |
-| area | 0.014 mm2 (126 x 112 um, the MOM Cc about 58 %) | devices about 0.115 mm2 (0.110 before the 10 MHz mode's C1 step; MIM 0.108 of it, Cc 0.093); drawn core 0.0127 mm2 (section Area) | the coupling capacitors, sized from R1 on MIM at 1.5 fF/um2 |
-| power, 8 uA | 468 uW measured (229 uW at 4 uA); 251 to 879 uW post-layout over 4 to 14 uA | 0.930 mW (power bench, tt, extracted core, this revision's runs); 0.527 mW in the 10 MHz mode (curves, operating point) | the second stage's slew current at 2 pF a side and the CMFB's slow path (32 uA, note 11) |
+| swing | 1.2 Vpp target; 1.11 (post-layout), 1.16 Vpp (measured) | 1.2 Vpp; function_typ 1.281 V at tt, function 1.243 to 1.281 V over the corners (func bench; whole run in .ci/run, commit e7ba3c2, extracted core) | the ADC's full scale |
+| noise (integrated) | 117 uVrms post-layout (28 nV/rtHz); 99.7 to 113 measured | 109.8 uVrms at tt, 27 C; 92.8 to 125.8 over the corners at 0 and 85 C (noise bench; whole run in .ci/run, commit e7ba3c2, extracted core); about 21 nV/rtHz at 1 MHz (curves); 94.3 uVrms at tt with the core before the redesign (its CM-diode loads' transconductance, 0.70 mS against the pair's 0.92 mS, is the likely share; not traced) | smaller resistors and a strong input pair |
+| low-pass corner | 10, 18 MHz post-layout (12, 30 uncalibrated); 9, 17.5 MHz measured | 20 MHz mode: fc_20m row 18.08 to 24.40 MHz with the rule's bit (ac bench; whole run in .ci/run, commit e7ba3c2, extracted core); curves: 25.4 / 18.8 MHz with cal 0 / 1 at tt 27 C, 12.6 / 9.4 MHz in the 10 MHz mode (figure 3) | |
+| SFDR, 200 mVpp, 6 MHz | 55 dB post-layout; 53.1 dB measured | 45.71 dBc at ss 85 C to 50.66 at ff 85 C, 49.22 at tt (sfdr bench; whole run in .ci/run, commit e7ba3c2, extracted core); HD2 from the tail's output conductance (note 27) | |
+| phase margin | 106 deg DM; CM 49 deg above 0.8 pF | DM 55.4 to 86.6 deg, CM 68.7 to 79.7 deg (stab bench, both modes, 0 and 85 C; whole run in .ci/run, commit e7ba3c2, extracted core) | |
+| area | 0.014 mm2 (126 x 112 um, the MOM Cc about 58 %) | devices about 0.115 mm2 (0.110 before the 10 MHz mode's C1 step; MIM 0.108 of it, Cc 0.093); drawn core 0.0277 mm2 (section Area) | the coupling capacitors, sized from R1 on MIM at 1.5 fF/um2 |
+| power, 8 uA | 468 uW measured (229 uW at 4 uA); 251 to 879 uW post-layout over 4 to 14 uA | 1.048 mW (power bench, tt; whole run in .ci/run, commit e7ba3c2, extracted core) | the second stage's slew current, the feed-forward and the CMFB's actuators (note 26) |

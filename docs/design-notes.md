@@ -684,3 +684,10 @@ printed at fixed frequencies).
   cm_step: 1, the slow path on the difference (note 26: 388 % to 6 % on the schematic);
   2, the guard of this note (29.8 % to 31.7 % at ff 85 C). The row stays in
   signoff/pending.
+
+## 30. func's time-out of note 25 was the default
+
+- `minutes = 30` (note 25) equals signoff's default time-out, so it changed nothing; the CI
+  run of commit 460ab06 then failed its spec stage again (the printed part of its output
+  did not name the row). func now has 90 minutes. In the whole run of commit e7ba3c2
+  (52.8 minutes, nothing else on the machine) every bench finished inside its time-out.

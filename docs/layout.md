@@ -386,10 +386,8 @@ fingers in their places) was applied in a copy of the drawing before RLR: `make 
 it, DRC is clean, and LVS matches a netlist with M1 at w=20u and fails against the unpatched
 one (W=80 against 20); on this drawing, `git apply --check --include=layout/giasdc_ota.tcl`
 passes (not rebuilt; the shields changed no line of the device table). Its
-schematic hunk applies to the redrawn schematic of the record
-(docs/records/core_candidate/schematics.diff), where M1's line is as the candidate's, and
-xschem then netlists M1 at w=20u; its context lines are that record's and are to be re-cut
-against the adopted schematic.
+schematic hunk is cut against xschem/giasdc_ota.sch as adopted; in the whole run of commit
+e7ba3c2 signoff's faults check applied the patch, built it and the offset row caught it.
 
 On the drawing of commit 5122fa9, while benches/ota.sp (the OTA alone, 1 pF of cap_cmim on
 each output, loop closed at DC by 1 GH) still fed ibn with 8 uA and sank ibp (the candidate

@@ -53,8 +53,8 @@ stands in signoff/pending under its key.
 | R3-1 | the CM loop stands on a positive loop through a tail at the edge of triode | the redesigned core (design-notes.md notes 22 to 29): CM-diode first-stage loads, a feed-forward from the first stage's current to the sinks, the CMFB at the outputs with a fast pair and a slow path on the low-passed difference; the operating-state check asks 50 mV over the tail's vdss (benches/lib/opstate.ctl, a replica of MT); rows pm_cm_55, cm_step, tail_sat_sfdr; the banks' off plates no longer reach vocm (note 23) | extracted core, ss and ff at 0 and 85 C (note 29): dr3_probe_err_db -0.29 to +0.63 dB, pm_cm 68.7 to 79.7 deg, the return ratio's phase at 1 kHz within 1.8 deg of 0; cm_step 26.1 to 31.7 % not met (pending); the README's table for every corner |
 | R3-2 | the second stage at L = 0.13 um; OTA gain 47 dB | M6 at L = 0.35 um, sinks at L = 2 um; row ota_a0 raised to 60 dB; project row sfdr_53 | ota_a0 61.08 to 61.62 dB (extracted, giasdc_ota.toml); sfdr_53 not met, 45.59 dBc at worst (pending, note 27) |
 | R3-3 | ibn's pole in band; MBP's branch unused | the mirrors' gates on ibf behind 400 kohm (rhigh) and 2.6 pF, below the band; MBP and the ibp port removed | AC current into ibn (note 26): ibf / ibn -3 dB at 58 to 134 kHz, -11 to -20 dB at 0.5 MHz; ibn itself flat at 3.1 to 3.9 kohm to 100 MHz |
-| R3-4 | the drawn core's supply through one via | layout/giasdc_ota.tcl: 0.7 um Metal2 over every tap strip with Via1 along it, 2 um Metal3 straps across each well region with 5-cut Via2 arrays, 2 um edge bars carrying the labelled ports, vop and von 0.7 um wide with 2 to 4 cuts a via; the current table and the IR drop in docs/layout.md | worst use of a current limit 0.32 (a strap's Via2 array at ff); IR drop at ff from one extraction with resistance: 0.56 mV (vss to the farthest sink), 0.91 mV (vdd to the farthest M6 source) |
-| R3-5 | the routing not mirror-symmetric | layout/giasdc_ota.tcl routes one half and draws it mirrored (twin map from a short list), the crossing pairs between shields, shields between the first-stage outputs and the CMFB and tail nets; the command bench benches/symmetry.py (tests/test_symmetry.py) and project row mirror_cap in signoff/giasdc_ota.toml | largest difference between mirrored coupling capacitances over 0.3 fF: 98.7 % before, 0.31 % now (44 pairs; row at most 10 %) |
+| R3-4 | the drawn core's supply through one via | layout/giasdc_ota.tcl: 0.7 um Metal2 over every tap strip with Via1 along it, 2 um Metal3 straps across each well region with 5-cut Via2 arrays, 2 um edge bars carrying the labelled ports, vop and von 0.7 um wide with 2 to 4 cuts a via; the current table and the IR drop in docs/layout.md | worst use of a current limit 0.32 (a strap's Via2 array at ff); IR drop at ff from one extraction with resistance: 0.56 mV (vss to the farthest sink), 0.91 mV (vdd to the farthest M6 source); the redesigned core keeps the straps and output widths (docs/layout.md, 100.96 x 274.67 um) |
+| R3-5 | the routing not mirror-symmetric | layout/giasdc_ota.tcl routes one half and draws it mirrored (twin map from a short list), the crossing pairs between shields, shields between the first-stage outputs and the CMFB and tail nets; the command bench benches/symmetry.py (tests/test_symmetry.py) and project row mirror_cap in signoff/giasdc_ota.toml | largest difference between mirrored coupling capacitances over 0.3 fF: 98.7 % before, 0.31 % now (44 pairs; row at most 10 %); redesigned core (notes 26 to 29): mirror_cap 2.19 %, cmfb_o, cmfb_i, ibf and vcm1 guarded by vss columns and tracks |
 | R3-6 | the model's tests could not fail | every approx on a value under 1e-9 sets abs (a test reads the files for it); known answers for the folded noise (kT/C), the sampled noise and SNR, HD3 in the linear-settling limit, the held value's slew direction, the noise gains near f0 and the loop gain with the input capacitance; nine planted slips (tests/model_slips/) applied to a copy of model/ by tests/test_model_slips.py; the ota deck's source model written from benches/lib/stage.spice; each state's offset corrected with its own A0 | pytest: all nine slips caught (the failing tests listed in each patch), no listed miss |
 | R3-7 | documents that disagree with their runs | in part (pending r3_7_documents): the reset claim below; the tables are from the run each names | - |
 | R3-8 | the reset claim on the RTL only | benches/logic.sh runs the reset test and the self-checking bench on the flow's routed gate netlist (the one func, cfg and cfg_gates simulate) with the kit's sg13g2_stdcell.v and sg13g2_udp.v in Icarus, zero delay, flip-flops starting at x; project rows logic_reset_gates and logic_bench_gates; tests/test_logic_bench.py for a missing or wrong netlist | gates: reset test 45 checks, gates_unknown_outputs 0; bench 2952 checks, gates_failures 0; the outputs are x before reset (3 of 3); in copies of the netlist, the output register without reset gave 10 unknown outputs, the synchroniser without reset 38, an x into the cal output buffer 15 (runs by hand, not committed) |

@@ -1,5 +1,10 @@
 # Drawings of the candidate core (a record, not the product)
 
+> Superseded: the candidate core was adopted, grown further, in commit e7ba3c2 (design-notes.md
+> notes 26 to 29); xschem/, tools/schgen/ and layout/ hold it. Kept as the record that notes 22
+> to 25 cite.
+
+
 The candidate core of design-notes.md notes 22 to 24 (docs/records/ota_candidate.spice) was
 drawn beside the product's core so that its adoption can start from them. Neither is used by
 the build: the product's leaves are xschem/ and layout/ as they stand.
