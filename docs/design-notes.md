@@ -684,6 +684,17 @@ printed at fixed frequencies).
   cm_step: 1, the slow path on the difference (note 26: 388 % to 6 % on the schematic);
   2, the guard of this note (29.8 % to 31.7 % at ff 85 C). The row stays in
   signoff/pending.
+- Traced after the whole run of commit e7ba3c2 (cmstep at ff 85 C on copies of that
+  extraction with couplings removed; nothing changed in the product): the output CM
+  passes vocm about 40 ns after the step and peaks 14 mV over its final value at 0.55 us
+  while the slow path's two gates move together (their difference stays at -2.2 to
+  -2.5 mV) and cmfb has already come back: the overshoot is in the fast loop's response,
+  not the slow path's. Removing every coupling of vcms gave 20.2 %, of so (the slow
+  amplifier's output) to vcms alone (25.5 fF) 24.2 %, of vcms to vocm alone 31.6 %; those of
+  nbf, tail, vcm1 with o1n and o1p, vop with von, cmfb_o with cmfb_i, sa with sb and dd
+  gave 26.2 to 32.1 %. So vcms's wiring carries part of it (so couples the output CM past
+  the slow path's low-pass into M26, against the loop), and the rest is not found yet.
+  Next: guard vcms from so and sb, then trace the rest by its devices' junctions.
 
 ## 30. func's time-out of note 25 was the default
 
