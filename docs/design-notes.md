@@ -702,3 +702,17 @@ printed at fixed frequencies).
   run of commit 460ab06 then failed its spec stage again (the printed part of its output
   did not name the row). func now has 90 minutes. In the whole run of commit e7ba3c2
   (52.8 minutes, nothing else on the machine) every bench finished inside its time-out.
+
+## 31. The redesigned core's inner nodes on mismatched dies
+
+Read once, outside CI: a copy of the cm bench that also prints the last value of the slow
+CMFB amplifier's output so, the CM node cmfb, the feed-forward's node nbf and the first
+stage's CM node vcm1 (`signoff sim ... --corner ss,ff --samples 30`, extracted core of
+commit e7ba3c2, both modes at rest). No node sits at a rail and none relaxes: so at ss
+0.477 to 0.499 V (20 MHz mode) and 0.534 to 0.556 V (10 MHz mode) under vdd 1.08 V, at ff
+0.803 to 0.826 and 0.873 to 0.896 V under 1.32 V (sigma 5 mV: M26 stays on, with range
+both ways); cmfb 0.477 to 0.505 V at ss, 0.767 to 0.792 V at ff; nbf and vcm1 within
++-5 mV of their nominal values; the output CM's peak-to-peak over 0.5 to 1.5 us 0.1 nV to
+5.5 uV on every die; the tail 98 to 109 mV over its vdss at ss and 254 to 265 mV at ff.
+No row prints these; the start-up rows (startup, startup_gnd, startup_low) cover the
+start on the nominal die only.
