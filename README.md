@@ -5,8 +5,9 @@ converter and anti-aliasing filter for one in-probe ultrasound receive channel. 
 multiple-feedback (MFB) stage around a fully differential two-stage Miller OTA takes the
 transducer channel's single-ended output and delivers a filtered differential signal with a
 gain of 6 (15.6 dB) and 1.2 Vpp differential swing into a 40 MS/s SAR ADC: a first-order
-0.5 MHz high-pass and a second-order low-pass (Q about 0.65) at 20 MHz, or 10 MHz with the
-mode pin `bw10`; a calibration bit `cal` pulls the corner back after process spread. Its
+0.5 MHz high-pass and a second-order low-pass whose network has Q about 0.65 (the OTA raises
+the stage's Q, so the response peaks near the corner, docs/datasheet.md figure 1) at 20 MHz,
+or 10 MHz with the mode pin `bw10`; a calibration bit `cal` pulls the corner back after process spread. Its
 headline figure is input-referred noise from 0.5 to 20 MHz. Supply 1.08 to 1.32 V, 0 to 85 C.
 
 It carries over the architecture of the 40 nm low-power CMOS design in the thesis on an
@@ -139,8 +140,10 @@ CI runs `.ci/run`, which installs what the project uses and then calls `make tes
 The crossings that the specification asks for before the corners count as closed (fast
 transistors with slow passives and the reverse, fast and hot at low supply, sf and fs) are
 run outside CI by `make crossings` (signoff/crossings/giasdc_crossings.toml; CROSS_JOBS
-simulations at a time), which writes docs/crossings.md. They have not been run on the
-redesigned core (signoff/pending, r3_crossings). The last run, on the core before it
+simulations at a time), which writes docs/crossings.md. On the redesigned core, the stab
+bench fails pm_dm at ff, 1.08 V, 85 C with cal = 0 (signoff/pending, giasdc:spec:pm_dm; the
+locked rows pm_dm and pm_cm now run at both supply ends in CI), and the other crossings were
+not run on it (signoff/pending, r3_crossings). The last run, on the core before it
 (commit 9361dd7, the merged extracted core, 25 runs two at a time), met every row there but the pending
 dr3_probe; with the 10 MHz mode's cal step (design-notes.md, note 20) dr5_mode_ratio reads
 0.532 and 0.536 at the two crossings where the rule sets cal = 1.

@@ -716,3 +716,17 @@ both ways); cmfb 0.477 to 0.505 V at ss, 0.767 to 0.792 V at ff; nbf and vcm1 wi
 5.5 uV on every die; the tail 98 to 109 mV over its vdss at ss and 254 to 265 mV at ff.
 No row prints these; the start-up rows (startup, startup_gnd, startup_low) cover the
 start on the nominal die only.
+
+## 32. pm_dm misses at ff, 1.08 V, 85 C with cal = 0
+
+- The stab rows ran at each corner's own supply only, so the crossing ff_lv_hot was not
+  reached in CI and the crossings were not rerun on the redesigned core. The locked rows
+  pm_dm and pm_cm now run at both supply ends as well as both temperature ends.
+- stab bench, extracted core, `signoff sim signoff/giasdc.toml stab --corner tt,ss,ff --at
+  vdd=1.08,1.32 --at temp=0,85` on commit 821a8ea: in the 20 MHz mode with cal = 0 the DM
+  margin is 53.96 deg at a 23.0 MHz crossing at ff, 1.08 V, 85 C, against 55; with cal = 1
+  it is 66.99 deg there, and the CM loop holds (66.65 deg). At ff's own supply (1.32 V,
+  85 C) the same case gives 55.37 deg, so the margin at ff is nil with cal = 0 and the low
+  supply takes the rest. Every other of the 24 values (both modes at 12 points) meets the
+  row (55.47 to 88.07 deg).
+- Cause not traced and no fix tried yet; open in signoff/pending (giasdc:spec:pm_dm).
