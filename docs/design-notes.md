@@ -729,4 +729,7 @@ start on the nominal die only.
   85 C) the same case gives 55.37 deg, so the margin at ff is nil with cal = 0 and the low
   supply takes the rest. Every other of the 24 values (both modes at 12 points) meets the
   row (55.47 to 88.07 deg).
+- The whole run in .ci/run on a clean clone of commit 8441aee gives the same figures.
+  There the planted C2 fault, which pm_dm judges, caught nothing, as pm_dm fails without
+  it; it stays in, open in signoff/pending until pm_dm is met.
 - Cause not traced and no fix tried yet; open in signoff/pending (giasdc:spec:pm_dm).
