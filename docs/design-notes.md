@@ -719,9 +719,9 @@ start on the nominal die only.
 
 ## 32. pm_dm misses at ff, 1.08 V, 85 C with cal = 0
 
-- The stab rows ran at each corner's own supply only, so the crossing ff_lv_hot was not
-  reached in CI and the crossings were not rerun on the redesigned core. The locked rows
-  pm_dm and pm_cm now run at both supply ends as well as both temperature ends.
+- Cause of the late find: the stab rows ran at each corner's own supply only, so CI never
+  reached ff at 1.08 V (the crossing ff_lv_hot), and the crossings were not rerun on the
+  redesigned core. The locked rows pm_dm and pm_cm now run at both supply ends as well.
 - stab bench, extracted core, `signoff sim signoff/giasdc.toml stab --corner tt,ss,ff --at
   vdd=1.08,1.32 --at temp=0,85` on commit 821a8ea: in the 20 MHz mode with cal = 0 the DM
   margin is 53.96 deg at a 23.0 MHz crossing at ff, 1.08 V, 85 C, against 55; with cal = 1
