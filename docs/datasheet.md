@@ -200,6 +200,6 @@ run or file.
 | noise (integrated) | 117 uVrms post-layout (28 nV/rtHz); 99.7 to 113 measured | 109.8 uVrms at tt, 27 C; 92.8 to 125.8 over the corners at 0 and 85 C (noise bench; whole run in .ci/run, commit e7ba3c2, extracted core); about 21 nV/rtHz at 1 MHz (curves); 94.3 uVrms at tt with the core before the redesign (its CM-diode loads' transconductance, 0.70 mS against the pair's 0.92 mS, is the likely share; not traced) | smaller resistors and a strong input pair |
 | low-pass corner | 10, 18 MHz post-layout (12, 30 uncalibrated); 9, 17.5 MHz measured | 20 MHz mode: fc_20m row 18.08 to 24.40 MHz with the rule's bit (ac bench; whole run in .ci/run, commit e7ba3c2, extracted core); curves: 25.4 / 18.8 MHz with cal 0 / 1 at tt 27 C, 12.6 / 9.4 MHz in the 10 MHz mode (figure 3) | |
 | SFDR, 200 mVpp, 6 MHz | 55 dB post-layout; 53.1 dB measured | 45.71 dBc at ss 85 C to 50.66 at ff 85 C, 49.22 at tt (sfdr bench; whole run in .ci/run, commit e7ba3c2, extracted core); HD2 from the tail's output conductance (note 27) | |
-| phase margin | 106 deg DM; CM 49 deg above 0.8 pF | DM 53.96 to 88.07 deg, under its 55 deg only at ff, 1.08 V, 85 C with cal = 0 (signoff/pending); CM 66.65 to 79.89 deg (stab bench, both modes, 1.08 and 1.32 V at 0 and 85 C; whole run in .ci/run, commit 8441aee, extracted core) | |
+| phase margin | 106 deg DM; CM 49 deg above 0.8 pF | DM 53.96 to 88.07 deg, under its 55 deg with cal = 0 at ff, 1.08 V, 85 C and at the crossing ss_bcs (slow transistors, fast passives; README, crossings), signoff/pending; CM 66.65 to 79.89 deg (stab bench, both modes, 1.08 and 1.32 V at 0 and 85 C; whole run in .ci/run, commit 8441aee, extracted core) | |
 | area | 0.014 mm2 (126 x 112 um, the MOM Cc about 58 %) | devices about 0.115 mm2 (0.110 before the 10 MHz mode's C1 step; MIM 0.108 of it, Cc 0.093); drawn core 0.0277 mm2 (section Area) | the coupling capacitors, sized from R1 on MIM at 1.5 fF/um2 |
 | power, 8 uA | 468 uW measured (229 uW at 4 uA); 251 to 879 uW post-layout over 4 to 14 uA | 1.048 mW (power bench, tt; whole run in .ci/run, commit e7ba3c2, extracted core) | the second stage's slew current, the feed-forward and the CMFB's actuators (note 26) |

@@ -732,4 +732,6 @@ start on the nominal die only.
 - The whole run in .ci/run on a clean clone of commit 8441aee gives the same figures.
   There the planted C2 fault, which pm_dm judges, caught nothing, as pm_dm fails without
   it; it stays in, open in signoff/pending until pm_dm is met.
+- The crossing ss_bcs (slow transistors, fast passives) fails it too with cal = 0: 51.71 deg
+  at 1.08 V, 85 C (stab bench alone at ss_bcs, commit 29b5fc5, extracted core; README).
 - Cause not traced and no fix tried yet; open in signoff/pending (giasdc:spec:pm_dm).

@@ -60,3 +60,4 @@ stands in signoff/pending under its key.
 | R3-8 | the reset claim on the RTL only | benches/logic.sh runs the reset test and the self-checking bench on the flow's routed gate netlist (the one func, cfg and cfg_gates simulate) with the kit's sg13g2_stdcell.v and sg13g2_udp.v in Icarus, zero delay, flip-flops starting at x; project rows logic_reset_gates and logic_bench_gates; tests/test_logic_bench.py for a missing or wrong netlist | gates: reset test 45 checks, gates_unknown_outputs 0; bench 2952 checks, gates_failures 0; the outputs are x before reset (3 of 3); in copies of the netlist, the output register without reset gave 10 unknown outputs, the synchroniser without reset 38, an x into the cal output buffer 15 (runs by hand, not committed) |
 | R3-9 | a schematic that shows its circuit | xschem/giasdc_ota.sch and giasdc_bias.sch drawn by tools/schgen/ (halves mirrored, wires on the signal and feedback paths, labels for supplies and bias, reasons beside each group); tests/test_schematics.py; docs/img/schematic_ota.png | the netlist equals the intended device lines (test) |
 | R3-10 | the benches stopped under a path with capitals | every deck passes its path with `setcs sourcepath` (ngspice lowercases `set`); tests/test_deck_paths.py runs each deck's line under a copy of benches/lib in a folder Work/Giasdc | the test fails on the old decks (13 of 13) and passes on these |
+| R3-11 | pm_dm under 55 deg with cal = 0 at the crossing ss_bcs | stab bench alone at ss_bcs, both supply and temperature ends, commit 29b5fc5, extracted core | 51.71 deg at 1.08 V, 85 C; open (signoff/pending, giasdc:spec:pm_dm) |
