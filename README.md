@@ -142,24 +142,24 @@ configuration in signoff/):
 CI runs `.ci/run`, which installs what the project uses and then calls `make test`.
 
 The crossings that the specification asks for before the corners count as closed (fast
-transistors with slow passives and the reverse, fast and hot at low supply, sf and fs) are
-run outside CI by `make crossings` (signoff/crossings/giasdc_crossings.toml; CROSS_JOBS
-simulations at a time), which writes docs/crossings.md. On the redesigned core, the stab
-bench fails pm_dm at ff, 1.08 V, 85 C with cal = 0 (53.96 deg; whole run of commit
-8441aee, extracted core; signoff/pending, giasdc:spec:pm_dm: the locked rows pm_dm and
-pm_cm now run at both supply ends in CI). It also fails pm_dm with cal = 0 at the crossing
-ss_bcs (slow transistors, fast passives) at 1.08 V and at 1.32 V, 85 C: 51.71 deg at 1.08
-V, 85 C, 53.04 at 1.08 V, 0 C and 53.05 at 1.32 V, 85 C, while 1.32 V, 0 C meets it with
-55.52 deg (stab bench alone, `signoff sim signoff/crossings/giasdc_crossings.toml stab
---corner ss_bcs` at both supply ends and both temperature ends, commit 29b5fc5, extracted
-core; cal = 1, the rule's bit there by the ac bench's run at ss_bcs, gives 63.62 deg or
-more, the 10 MHz mode meets the row with either bit, and pm_cm reads 61.93 deg at worst).
-The ac bench at ss_bcs meets its rows; the other benches at ss_bcs and the other crossings
-were not run on the redesigned core (signoff/pending, r3_crossings). The last whole run of
-the crossings, on the core before it (commit 9361dd7, the merged extracted core, 25 runs
-two at a time), met every row at them but the pending dr3_probe; with the 10 MHz mode's
-cal step (design-notes.md, note 20) dr5_mode_ratio reads 0.532 and 0.536 at the two
-crossings where the rule sets cal = 1.
+transistors with slow passives and the reverse, fast and hot at low supply, sf and fs)
+are run outside CI by `make crossings` (signoff/crossings/giasdc_crossings.toml;
+CROSS_JOBS simulations at a time), which writes docs/crossings.md. On the redesigned
+core, the stab bench fails pm_dm at ff, 1.08 V, 85 C with cal = 0 (53.96 deg; whole run
+of commit 8441aee, extracted core; signoff/pending, giasdc:spec:pm_dm: the locked rows
+pm_dm and pm_cm now run at both supply ends in CI). It also fails pm_dm with cal = 0 at
+the crossing ss_bcs (slow transistors, fast passives): 51.71 deg at 1.08 V, 85 C, 53.04
+at 1.08 V, 0 C and 53.05 at 1.32 V, 85 C, while 1.32 V, 0 C meets it with 55.52 deg (stab
+bench alone, `signoff sim signoff/crossings/giasdc_crossings.toml stab --corner ss_bcs`
+at both supply ends and both temperature ends, commit 29b5fc5, extracted core; cal = 1,
+the rule's bit there by the ac bench's run at ss_bcs, gives 63.62 deg or more, the 10 MHz
+mode meets the row with either bit, and pm_cm reads 61.93 deg at worst). The ac bench at
+ss_bcs meets its rows; the other benches at ss_bcs and the other crossings were not run
+on the redesigned core (signoff/pending, r3_crossings). The last whole run of the
+crossings, on the core before it (commit 9361dd7, the merged extracted core, 25 runs two
+at a time), met every row at them but the pending dr3_probe; with the 10 MHz mode's cal
+step (design-notes.md, note 20) dr5_mode_ratio reads 0.532 and 0.536 at the two crossings
+where the rule sets cal = 1.
 
 The configuration register giasdc_cfg through the kit's stock OpenROAD flow (flow/,
 about 45 s) and its gate netlist on the kit's cells for ngspice:
